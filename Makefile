@@ -1,0 +1,32 @@
+# iron-vane builds and checks
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all modulator test pytest signoff loop pending
+
+all: test
+
+# whole modulator at typ
+modulator:
+	$(SIGNOFF) sim signoff/adc.toml function --corner typ
+
+# loop coefficients
+loop:
+	$(PYTHON) scripts/loop_coefficients.py
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending (open rows, printed as unmet)"
+	@cat signoff/pending
+
+test: pytest pending signoff
