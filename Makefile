@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator test pytest signoff loop pending
+.PHONY: all modulator test pytest signoff loop pending levels
 
 all: test
 
@@ -30,3 +30,7 @@ pending:
 	@cat signoff/pending
 
 test: pytest pending signoff
+
+# level netlists, generated
+levels:
+	$(PYTHON) scripts/make_levels.py

@@ -1,0 +1,45 @@
+* Node-A swing, DC input stepped 0, +0.5, -0.5 V
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/quantizer_main.sp
+.include $ROOT/circuits/quantizer_aux.sp
+.include $ROOT/circuits/modulator.sp
+.include $ROOT/benches/modulator_noassist.sp
+
+.param ts=6.25n vcm=0.75 step=0.25 edge=1n
+.param warmup=48 dwell=64
+.param t1='(warmup + dwell) * ts' t2='(warmup + 2 * dwell) * ts'
+.param tstop='(warmup + 3 * dwell + 1) * ts'
+
+* supply, reference and clock
+vdd vdd 0 {vdd}
+vref vrefsrc 0 0.6
+rref vrefsrc vref 1k
+vclk clksrc 0 pulse(0 {vdd} 3n 100p 100p 3.025n {ts})
+rclk clksrc clk 50
+vpd pd 0 0
+
+* input steps, each side moves a quarter volt
+vinp inpsrc 0 pwl(0 {vcm} {t1} {vcm} {t1 + edge} {vcm + step} {t2} {vcm + step} {t2 + edge} {vcm - step})
+vinn innsrc 0 pwl(0 {vcm} {t1} {vcm} {t1 + edge} {vcm - step} {t2} {vcm - step} {t2 + edge} {vcm + step})
+rinp inpsrc vinp 50
+rinn innsrc vinn 50
+
+$MODULATOR
+
+.include $ROOT/benches/start.inc
+
+.save v(xmod.ap) v(xmod.an) $BITS
+.tran {ts/4} {tstop} uic
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+rusage cputime
+wrdata node_a.txt v(xmod.ap) v(xmod.an)
+linearize
+wrdata bits.txt $BITS
+.endc
+.end

@@ -1,0 +1,5 @@
+"""Waveform measurements for the modulator testbenches."""
+
+from measure.waveform import MeasurementError
+
+__all__ = ["MeasurementError"]

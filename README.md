@@ -1,8 +1,35 @@
 # iron-vane
 
-iron-vane is a continuous-time VCO-assisted sigma-delta ADC macro on IHP SG13G2. A first-order active-RC loop around a 31-cell ring-VCO quantizer gives second-order noise shaping, and a 3-bit assistant ring quantizer digitizes the input directly so that the main ring sees only the residue. It targets 70 dB peak SNDR in 625 kHz at a 160 MHz clock, from 1.08 to 1.32 V and -40 to 125 C, with power-down and a defined wake-up.
+iron-vane is a continuous-time VCO-assisted sigma-delta ADC macro on IHP SG13G2. An active-RC integrator drives a 31-cell ring-VCO quantizer, whose own phase integration adds the second order of noise shaping, so one integrator gives NTF = (1 - z^-1)^2. A 3-bit assistant quantizer, a 7-cell ring of the same cells, digitizes an attenuated copy of the input, and its code is fed back beside the main code, so the main ring sees only the residue. The macro targets 70 dB peak SNDR in 625 kHz at a 160 MHz clock (OSR 128), from 1.08 to 1.32 V and -40 to 125 C, with power-down and a defined wake-up.
 
-The blocks are being built on transistors. Their interfaces are in doc/blocks.md, and rows that are not met yet stand in signoff/pending.
+```
+ vinp/vinn --Rin--+--[ OTA + Cint ]-- vint --Ra--+-- node A (CA) --[ vtoi ]--[ ring31 ]--[ 31 samplers ]-- d1[30:0]
+                  |                              |                                              |
+                  +<-- DAC1 (31 units) <---------|----------------------------------------------+
+                  +<-- DAC3 (7 x 4 units) <------|---------------+                              |
+                                                 +<-- ELD (31 units) <--------------------------+
+                                                 +<-- DAC2 (7 x 4 units) <---+ d2[6:0]
+ vinp/vinn --[ attenuator ]--[ vtoi ]--[ ring7 ]--[ 7 samplers ]-- d2[6:0]
+ vref, clk, pd --[ bias: reference, mirrors, frequency-locked varactor control ]-- every block
+```
+
+The output word is Y = ones(d1) + 4 ones(d2), with d2 taken one clock earlier, in 0 to 59. The decimator that filters Y by sinc3 and decimates by 128 is not built yet. The block interfaces and the operating point are in doc/blocks.md, and the design review and its coverage in doc/design_review.rst.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | Differential input, 1.0 Vppd full scale, common mode 0.75 V |
+| vref | in | 0.6 V reference from outside |
+| clk | in | 160 MHz clock |
+| pd | in | Power-down, active high |
+| d1[30:0] | out | Main quantizer bits, one per ring phase |
+| d2[6:0] | out | Assistant quantizer bits |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
+
+## Results
+
+The blocks are still being brought up on transistors, so no figure is reported yet. Every row of the specification stands in signoff/pending until a bench meets it.
 
 ## Commands
 
@@ -11,4 +38,18 @@ The blocks are being built on transistors. Their interfaces are in doc/blocks.md
 | `make modulator` | Runs the whole modulator at typ and prints its figures |
 | `make test` | Runs the pytest suite, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
 
-`make test` needs the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
+`make test` needs Python 3 with the packages of requirements.txt, ngspice with the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. The project needs `signoff` and does not contain it. Only a run whose last line is SIGNOFF PASS is signed off. Until every row of signoff/pending is closed, the verdict is SIGNOFF OPEN.
+
+Other targets: `make levels` writes the level netlists from scripts/make_levels.py, and `make loop` prints the loop coefficients and NTF poles.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit per block, and the generated level netlists |
+| benches/ | ngspice testbenches, one per figure group |
+| measure/ | Python measurements that the benches call |
+| scripts/ | Loop coefficients and the level netlist generator |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | Block interfaces, design review and design notes |
+| tests/ | pytest suite, with its own inputs in tests/cases/ |
