@@ -53,7 +53,7 @@ def modulator(name, assisted):
              f"cwclk clkb vss {CLOCK_WIRE}",
              "", "* loop filter",
              "xint vinp vinn sump sumn vintp vintn vcmref ib_ota pd vdd vss integrator",
-             "xadd vintp vintn ap an adder",
+             "xadd vintp vintn ap an vss adder",
              f"cwsp sump vss {SUM_WIRE}", f"cwsn sumn vss {SUM_WIRE}",
              f"cwap ap vss {NODE_A_WIRE}", f"cwan an vss {NODE_A_WIRE}",
              "", "* main quantizer",
