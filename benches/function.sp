@@ -4,7 +4,7 @@
 .include $ROOT/circuits/modulator.sp
 
 .param ts=6.25n fin='160e6/256' amp=0.1768 vcm=0.75
-.param warmup=48 record=256
+.param warmup=32 record=256
 .param tstop='(warmup + record + 1) * ts'
 
 * supply, reference and clock
@@ -27,6 +27,9 @@ xmod vinp vinn vref clk pd
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 vdd 0 modulator
 
 .include $ROOT/benches/start.inc
+
+* KLU and a looser tolerance for the whole modulator
+.option method=gear reltol=1e-3 trtol=20 klu
 
 .save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9)
 + v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d1_15) v(d1_16) v(d1_17) v(d1_18) v(d1_19)

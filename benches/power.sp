@@ -4,7 +4,7 @@
 .include $ROOT/circuits/modulator.sp
 
 .param ts=6.25n vcm=0.75
-.param warmup=48 clocks=100
+.param warmup=32 clocks=100
 .param tstop='(warmup + clocks) * ts'
 .csparam window_start={warmup * ts}
 .csparam window_stop={tstop}
@@ -30,6 +30,9 @@ xmod vinp vinn vref clk pd
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 vdd 0 modulator
 
 .include $ROOT/benches/start.inc
+
+* KLU and a looser tolerance for the whole modulator
+.option method=gear reltol=1e-3 trtol=20 klu
 
 .save i(vdd)
 .tran {ts/4} {tstop} uic

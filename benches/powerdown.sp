@@ -24,15 +24,17 @@ xmod vinp vinn vref clk pd
 + d1_16 d1_17 d1_18 d1_19 d1_20 d1_21 d1_22 d1_23 d1_24 d1_25 d1_26 d1_27 d1_28 d1_29 d1_30
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 vdd 0 modulator
 
+* The gated nodes float in power-down and the operating point does not
+* converge, so the run starts from uic and averages the last 0.5 us.
 .save i(vdd)
-.tran 1n 300n
+.tran 10n 2u uic
 
 .control
 set num_threads=1
 
 * clock held low
 run
-meas tran idd_low avg i(vdd) from=200n to=300n
+meas tran idd_low avg i(vdd) from=1.5u to=2u
 let low_ua = -idd_low * 1e6
 print low_ua
 set held_low = "$&low_ua"
@@ -41,7 +43,7 @@ set held_low = "$&low_ua"
 alterparam clocklevel=1
 reset
 run
-meas tran idd_high avg i(vdd) from=200n to=300n
+meas tran idd_high avg i(vdd) from=1.5u to=2u
 let high_ua = -idd_high * 1e6
 print high_ua
 

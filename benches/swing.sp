@@ -7,7 +7,7 @@
 .include $ROOT/benches/modulator_noassist.sp
 
 .param ts=6.25n vcm=0.75 step=0.25 edge=1n
-.param warmup=48 dwell=64
+.param warmup=32 dwell=20
 .param t1='(warmup + dwell) * ts' t2='(warmup + 2 * dwell) * ts'
 .param tstop='(warmup + 3 * dwell + 1) * ts'
 
@@ -28,6 +28,9 @@ rinn innsrc vinn 50
 $MODULATOR
 
 .include $ROOT/benches/start.inc
+
+* KLU and a looser tolerance for the whole modulator
+.option method=gear reltol=1e-3 trtol=20 klu
 
 .save v(xmod.ap) v(xmod.an) $BITS
 .tran {ts/4} {tstop} uic

@@ -9,7 +9,7 @@ from measure import decimate, sine, wrdata
 
 CLOCK = 160e6
 PERIOD = 1 / CLOCK
-WARMUP = 48
+WARMUP = 32
 RECORD = 256
 SIGNAL = CLOCK / 256
 RATIO = 8

@@ -8,9 +8,9 @@ import numpy as np
 
 from measure import current, function, transient, wrdata
 
-WARMUP = 48
-DWELL = 64
-SETTLE = 8
+WARMUP = 32
+DWELL = 20
+SETTLE = 6
 FULL_SCALE_COUNTS = 24.0
 MAIN = " ".join(f"d1_{k}" for k in range(31))
 AUX = " ".join(f"d2_{k}" for k in range(7))

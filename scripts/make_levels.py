@@ -30,8 +30,10 @@ def quantizer(name, ring, cells, inputs):
         drive = "attp attn"
     else:
         drive = "inp inn"
+    # ring7 stages take five times less current than ring31 stages
+    size = " fingers=5" if name == "quantizer_aux" else ""
     lines += ["", "* V-to-I and ring",
-              f"xvtoi {drive} startp startn ibias pd vdd vss vtoi",
+              f"xvtoi {drive} startp startn ibias pd vdd vss vtoi{size}",
               f"xring {bus('ph', cells)} startp startn vtune vdd vss {ring}",
               "", "* samplers"]
     lines += [f"xs{index} ph{index} clk d{index} pd vdd vss sampler" for index in range(cells)]
