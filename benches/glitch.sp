@@ -33,7 +33,7 @@ Xs ph clkbuf bit pd vdd 0 sampler
 * start with both samples low
 * The flip-flop outputs float while the clock is low, and without this the
 * operating point fails at slow_cold.
-.ic v(xs.q1n)={vdd} v(xs.q2n)={vdd}
+.ic v(xs.q1n)={vdd} v(xs.q2)=0
 
 * unit bias lines
 Ibp vbp 0 {iunit}

@@ -16,7 +16,7 @@ Rpd pds pd 1k
 * clock buffer with 4 samplers and the clock gates of 48 more
 Xbuf clk clkbuf pd vddc 0 clock_buffer
 XCP vdds clkbuf vdds vdds sg13_lv_pmos w=192u l=0.13u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u $ scaled to give the clkbuf edge of 52 full samplers
-XCN 0 clkbuf 0 0 sg13_lv_nmos w=125u l=0.13u ng=48 ad=23.75p as=24.53p pd=143.24u ps=149.05u
+XCN 0 clkbuf 0 0 sg13_lv_nmos w=150u l=0.13u ng=48 ad=28.5p as=29.438p pd=168.24u ps=175.09u
 
 * ring phases with 300 ps edges through the stage output resistance
 * A toggles every two clocks, B follows a fixed pattern, C toggles every clock
@@ -39,6 +39,12 @@ Xsa pha clkbuf bita pd vdds 0 sampler
 Xsb phb clkbuf bitb pd vdds 0 sampler
 Xsc phc clkbuf bitc pd vdds 0 sampler
 Xsd phd clkbuf bitd pd vdds 0 sampler
+
+* start every sampler from two low samples
+* The operating point alone fails at slow_cold and 1.32 V, because the output
+* stages of both flip-flops float while the clock is low.
+.ic v(xsa.q1n)={vdd} v(xsa.q2)=0 v(xsb.q1n)={vdd} v(xsb.q2)=0
+.ic v(xsc.q1n)={vdd} v(xsc.q2)=0 v(xsd.q1n)={vdd} v(xsd.q2)=0
 
 * eight DAC unit inputs on each bit, 2 fF each
 .subckt unit_load in vdd vss
@@ -88,7 +94,8 @@ while k le 20
   meas tran vb find v(bitb) at=$&strobe
   meas tran vc find v(bitc) at=$&strobe
   meas tran vd find v(bitd) at=$&strobe
-  if va lt 0 or vb lt 0 or vc lt 0 or vd lt 0
+  * a low bit can settle microvolts below zero, so test against the -1 marker
+  if va lt -0.5 or vb lt -0.5 or vc lt -0.5 or vd lt -0.5
     echo "strobe $&k did not measure"
     let errors = errors + 1
   end
@@ -123,20 +130,34 @@ if buf_rise gt 0 and buf_fall gt 0 and clk_rise gt 0 and clk_fall gt 0
   echo "clkbuf_fall_ps = $&value"
 end
 
-* clock to bit, sampler A rises after edge 5 and falls after edge 6
+* clock to bit, sampler A
+* Edges 5 and 6 follow a rising phase, edges 7 and 8 a falling one, so each
+* bit edge is taken once for each state of the two flip-flops.
 let bit_rise_delay = -1
 let bit_fall_delay = -1
+let bit_rise_delay_low = -1
+let bit_fall_delay_low = -1
 let bit_rise = -1
 let bit_fall = -1
 meas tran bit_rise_delay trig v(clkbuf) val=$&half td=32n rise=1 targ v(bita) val=$&half td=32n rise=1
 meas tran bit_fall_delay trig v(clkbuf) val=$&half td=38n rise=1 targ v(bita) val=$&half td=38n fall=1
+meas tran bit_rise_delay_low trig v(clkbuf) val=$&half td=44n rise=1 targ v(bita) val=$&half td=44n rise=1
+meas tran bit_fall_delay_low trig v(clkbuf) val=$&half td=50n rise=1 targ v(bita) val=$&half td=50n fall=1
 meas tran bit_rise trig v(bita) val=$&low td=32n rise=1 targ v(bita) val=$&high td=32n rise=1
 meas tran bit_fall trig v(bita) val=$&high td=38n fall=1 targ v(bita) val=$&low td=38n fall=1
-if bit_rise_delay gt 0 and bit_fall_delay gt 0 and bit_rise gt 0 and bit_fall gt 0
+let measured = bit_rise_delay gt 0 and bit_fall_delay gt 0 and bit_rise_delay_low gt 0
+let measured = measured and bit_fall_delay_low gt 0 and bit_rise gt 0 and bit_fall gt 0
+if measured
   let value = bit_rise_delay*1e12
   echo "clk_to_bit_rise_ps = $&value"
   let value = bit_fall_delay*1e12
   echo "clk_to_bit_fall_ps = $&value"
+  let value = bit_rise_delay_low*1e12
+  echo "clk_to_bit_rise_phase_low_ps = $&value"
+  let value = bit_fall_delay_low*1e12
+  echo "clk_to_bit_fall_phase_low_ps = $&value"
+  let value = 0.5e12*(bit_fall_delay + bit_fall_delay_low - bit_rise_delay - bit_rise_delay_low)
+  echo "fall_minus_rise_ps = $&value"
   let value = bit_rise*1e12
   echo "bit_rise_ps = $&value"
   let value = bit_fall*1e12

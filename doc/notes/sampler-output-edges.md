@@ -10,12 +10,14 @@ The XNOR, a stack of two devices in each branch, had to drive the gates of the w
 
 ## Fix
 
-The comparison is now an XOR followed by an inverter, so `same` is driven by a 2.8/1.6 um inverter, and the NOR pull-up stack is 9 um per device. The sampler has 39 transistors.
+The 39-transistor sampler compared the samples with an XOR followed by a 2.8/1.6 um inverter, so `same` had a sharp edge, and its NOR pull-up stack was 9 um per device. That gave 98 ps and 79 ps at typ and 138 ps and 113 ps at slow_cold.
 
-| Corner | bit rise (ps) | bit fall (ps) | clkbuf to bit, rise (ps) | clkbuf to bit, fall (ps) |
-|---|---|---|---|---|
-| typ | 98 | 79 | 323 | 385 |
-| slow_cold | 138 | 113 | 530 | 621 |
-| fast_hot | 79 | 70 | 231 | 289 |
+The lean sampler keeps the rule that the compare never drives the output devices directly. `diff` drives a 2/0.8 um inverter, and `same` drives a plain output inverter (PMOS 6 um at 0.2 um, NMOS 2.2 um). Because power-down now acts on `diff`, the output needs no pull-up stack.
 
-The edges stay above 100 ps at slow_cold. A wider pull-up would add to the power-down leakage (see the note on sampler leakage), so the figure is left as it is and listed.
+| Corner | bit rise (ps) | bit fall (ps) |
+|---|---|---|
+| typ | 100 | 77 |
+| slow_cold | 129 | 110 |
+| fast_hot | 88 | 69 |
+
+The rising edge stays above 100 ps at slow_cold. A wider or shorter output PMOS would add to the power-down leakage (see the note on sampler leakage in power-down), so the figure is left as it is and listed. The delays are in the note on the lean sampler.

@@ -2,24 +2,28 @@
 
 ## Design
 
-In power-down a footer transistor cuts the sampler's logic from vss, so every gated node floats high. The ring phase can then float at any level without a current path, and the output NOR sees both of its stacked pull-up devices off (gate `pd` at vdd, gate `same` near vdd). The bit is held low by the `pd` pull-down.
+In power-down the header XM01 cuts the supply of both flip-flop input stages, both slave pull-ups and the both-low branch of the compare. The ring phase can then float at any level without a current path. The clock buffer holds clkbuf low, so the precharged stages sit at vdd with their evaluation feet off. XM37 pulls `diff` low, so `same` sits at vdd, the output PMOS XM43 has zero gate drive and the output NMOS holds bit low.
+
+The two largest leakage paths at fast_hot are the output PMOS (6 um at 0.2 um, about 25 nA) and the header (6 um at 0.3 um, about 14 nA). At fast_hot an off PMOS leaks 15 nA/um at 0.13 um, 4.2 nA/um at 0.2 um and 2.4 nA/um at 0.3 um, while its drive at slow_cold falls to 0.68 and 0.51 of the 0.13 um value. An off NMOS leaks 7 nA/um at 0.13 um, and more at longer channels.
 
 ## What was measured
 
-The leakage was taken from a 4 us transient with pd high, the clock held low and then high, and every ring phase at 0.6 V. The first version drew 60.5 nA per sampler at fast_hot, so 52 samplers would draw 3.1 uA.
+The leakage is taken from a 4 us transient of the sampler check testbench with pd high, the clock held low and then high, and every ring phase at 0.6 V. The current is averaged over the last 1 us.
 
-## Cause
+## What failed
 
-The output pull-up stack is 9 um wide for its edge rate. Its middle node settles only 63 mV below vdd, so the stack cuts the leakage of one off device by about 3 (4.6 against 15 nA/um at fast_hot). The footer (2 um, 7 nA/um of NMOS leakage) and the `pd` inverter (0.3 um PMOS at minimum length) added the rest.
+A first version of the lean sampler gated the output with a NOR whose pd PMOS was 14 um at 0.2 um. It drew 80.8 nA per sampler at fast_hot. The compare output floats in power-down, so the other PMOS of the stack was on and the pd device leaked alone.
+
+A version with a plain output inverter and XM37 drew 84 nA with the slave pull-ups on vdd. The pass pair tied q2 to the low `diff`, so the second slave PMOS had the whole supply across it (about 22 nA), and the output PMOS was 6.6 um at 0.2 um.
 
 ## Fix
 
-The footer is now 1.4 um and the `pd` inverter PMOS is 0.5 um long. This costs about 10 ps of clock-to-bit delay.
+The slave pull-ups run from the gated supply, the header is 6 um at 0.3 um, the output PMOS is 6 um at 0.2 um and the inverter NMOS XM42 is 0.8 um.
 
-| Corner | per sampler (nA) | 52 samplers (uA) | clock buffer (nA) |
+| Corner | per sampler (nA) | 45 samplers (uA) | clock buffer (nA) |
 |---|---|---|---|
-| typ | 1.1 | 0.05 | 2.3 |
-| slow_cold | 0.3 | 0.02 | 0.1 |
-| fast_hot | 53.4 | 2.8 | 509 |
+| typ | 1.2 | 0.05 | 2.3 |
+| slow_cold | 0.2 | 0.01 | 0.1 |
+| fast_hot | 54.5 | 2.45 | 509 |
 
-The clock makes no difference, because the clock buffer holds clkbuf low in power-down. At fast_hot the samplers and the clock buffer together draw 3.3 uA, a third of the specification's power-down limit of 10 uA. If the other blocks leave too little room, you can lengthen the output pull-up devices (0.15 um roughly halves their leakage for 22% less drive) or accept slower bit edges.
+The clock level makes no difference, because the clock buffer holds clkbuf low in power-down. The bit stays below 0.01 mV. At fast_hot the samplers and the clock buffer together draw 3.0 uA, under a third of the specification's power-down limit of 10 uA. If the other blocks leave too little room, you can lengthen the output PMOS further, which slows the bit rise and moves the fall-minus-rise delay, so the compare sizes must then be balanced again.
