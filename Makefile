@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator test pytest signoff loop pending levels
+.PHONY: all modulator test pytest signoff loop pending levels function-long
 
 all: test
 
@@ -34,3 +34,7 @@ test: pytest pending signoff
 # level netlists, generated
 levels:
 	$(PYTHON) scripts/make_levels.py
+
+# whole modulator, 256-clock record, outside CI
+function-long:
+	$(SIGNOFF) sim signoff/adc.toml function_long --corner typ

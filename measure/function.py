@@ -10,7 +10,6 @@ from measure import decimate, sine, wrdata
 CLOCK = 160e6
 PERIOD = 1 / CLOCK
 WARMUP = 32
-RECORD = 256
 SIGNAL = CLOCK / 256
 RATIO = 8
 MAIN_BITS = [f"d1_{k}" for k in range(31)]
@@ -31,7 +30,7 @@ def decoded_output(table, vdd, period=PERIOD):
     return strobes, main + 4 * delayed
 
 
-def sinad_of_record(strobes, words, warmup=WARMUP, record=RECORD, ratio=RATIO, signal=SIGNAL):
+def sinad_of_record(strobes, words, record, warmup=WARMUP, ratio=RATIO, signal=SIGNAL):
     """SINAD after sinc3 decimation of the record; the words before it fill the filter."""
     if len(words) < warmup + record:
         raise ValueError(f"{len(words)} clocks decoded, {warmup + record} needed")
@@ -49,11 +48,17 @@ def main():
     print(f"reading {folder / 'function_bits.txt'}")
     table = wrdata.read(folder / "function_bits.txt", MAIN_BITS + AUX_BITS)
     strobes, words = decoded_output(table, vdd)
-    record = words[WARMUP : WARMUP + RECORD]
+
+    # the deck runs one clock past the record
+    clocks = len(words) - WARMUP - 1
+    if clocks < 8 * RATIO:
+        raise ValueError(f"only {clocks} clocks after the warm-up")
+    record = words[WARMUP : WARMUP + clocks]
+    print(f"record_clocks = {clocks}")
     print(f"record_mean_code = {record.mean():.3f}")
     print(f"record_min_code = {record.min()}")
     print(f"record_max_code = {record.max()}")
-    print(f"sinad_db = {sinad_of_record(strobes, words):.2f}")
+    print(f"sinad_db = {sinad_of_record(strobes, words, clocks):.2f}")
     return 0
 
 

@@ -72,3 +72,26 @@ def test_worst_polarity_is_taken_in_both_orders():
     low_negative = np.concatenate([np.full(100, 29.5), np.full(100, 41.0), np.full(100, 18.5)])
     assert swing.transfer_error_pct(strobes, low_positive, spans)[1] == pytest.approx(100 / 24)
     assert swing.transfer_error_pct(strobes, low_negative, spans)[1] == pytest.approx(100 / 24)
+
+
+def sine_words(clocks, amplitude=8.5, noise=0.0, seed=3):
+    strobes = np.arange(1, clocks + 1) * PERIOD
+    random = np.random.default_rng(seed)
+    ideal = 29.5 + amplitude * np.sin(2 * np.pi * function.SIGNAL * strobes - np.pi / 2)
+    words = np.floor(ideal + random.uniform(0, 1, clocks) + noise * random.standard_normal(clocks))
+    return strobes, words.astype(int)
+
+
+def test_sinad_of_a_dithered_sine_is_high():
+    print("fitting a dithered sine after sinc3 decimation")
+    strobes, words = sine_words(32 + 129)
+    clean = function.sinad_of_record(strobes, words, 128)
+    strobes, noisy = sine_words(32 + 129, noise=3.0)
+    assert clean > 35
+    assert function.sinad_of_record(strobes, noisy, 128) < clean - 6
+
+
+def test_sinad_needs_the_whole_record():
+    strobes, words = sine_words(100)
+    with pytest.raises(ValueError):
+        function.sinad_of_record(strobes, words, 128)
