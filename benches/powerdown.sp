@@ -26,6 +26,13 @@ xmod vinp vinn vref clk pd
 
 * The gated nodes float in power-down and the operating point does not
 * converge, so the run starts from uic and averages the last 0.5 us.
+* pin loads of the bench sources
+cvref vref 0 50f
+cclk clk 0 20f
+cvinp vinp 0 50f
+cvinn vinn 0 50f
+.ic v(vref)=0.6 v(vinp)=0.75 v(vinn)=0.75 v(pd)={vdd}
+
 .save i(vdd)
 .tran 10n 2u uic
 

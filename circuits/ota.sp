@@ -27,27 +27,44 @@ XMPLN p1n vbp vdd vdd sg13_lv_pmos w=76.5u l=0.5u ng=10 ad=14.54p as=16.83p pd=8
 * common-mode current into the cascode sources
 * The CMFB current is steered into x1 rather than into the PMOS loads, so it takes no room
 * from the stack. Its devices are small to keep the vcmfb pole fast, at a cost in flicker noise.
-XMPXP x1p vcmfb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x MCD1, 10 uA nominal
-XMPXN x1n vcmfb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2x MCD1, 10 uA nominal
+XMPXP x1p vcmfb vdd vdd sg13_lv_pmos w=2.3u l=0.5u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u  $ 2.3x MCD1, balances MC1 and MC2 at the 10.5 uA needed
+XMPXN x1n vcmfb vdd vdd sg13_lv_pmos w=2.3u l=0.5u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u  $ 2.3x MCD1, balances MC1 and MC2 at the 10.5 uA needed
 
 * load bias with cascode replica
-XMBP bpd vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u  $ one load unit
-XMBK vbp vbpc bpd vdd sg13_lv_pmos w=15u l=0.3u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u  $ matches the load drain voltage
-XMBPK vbp vbnc bpc vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ keeps MBPS near the diode vds
-XMBPS bpc ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ one unit
+* Both replicas run at three units, so vbp and vbpc slew as fast as the ibias line at start-up
+* and the loads never lag the tail.
+XMBP bpd vbp vdd vdd sg13_lv_pmos w=90u l=0.5u ng=12 ad=17.1p as=19.35p pd=94.56u ps=110.2u  $ three load units
+XMBK vbp vbpc bpd vdd sg13_lv_pmos w=45u l=0.3u ng=6 ad=8.55p as=10.8p pd=47.28u ps=62.88u  $ matches the load drain voltage
+XMBPK vbp vbnc bpc vss sg13_lv_nmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ keeps MBPS near the diode vds
+XMBPS bpc ibias vss vss sg13_lv_nmos w=12u l=1u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u  $ three units
 
 * PMOS cascode bias
 * The replica is 8x denser than MPC, so the load vds gains a PTAT part that follows its vdsat.
-XRP vdd rpb vss rppd w=1u l=28.9u b=0  $ 75 mV of the load vds
-XMRP vbpc vbpc rpb vdd sg13_lv_pmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ 8x MPC density
-XMRPK vbpc vbnc rpc vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ same as MBPK
-XMRPS rpc ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ one unit
+XRP vdd rpb vss rppd w=3u l=28.9u b=0  $ 75 mV of the load vds at 30 uA
+XMRP vbpc vbpc rpb vdd sg13_lv_pmos w=7.5u l=0.3u ng=3 ad=1.8p as=1.8p pd=11.44u ps=11.44u  $ 8x MPC density
+XMRPK vbpc vbnc rpc vss sg13_lv_nmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ same as MBPK
+XMRPS rpc ibias vss vss sg13_lv_nmos w=12u l=1u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u  $ three units
 
 * NMOS cascode bias referred to the tail
 * vbnc rides on the tail node, so the input vds holds whatever the input common mode is.
 XMRNS vbnc vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u  $ 10 uA into the tail
 XMRN vbnc vbnc rnb vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ strong inversion adds a PTAT part
 XRX rnb tail vss rppd w=1u l=23.1u b=0  $ 60 mV of the input vds
+
+* replica start-up
+* vbp needs vbnc through MBPK and vbnc needs vbp through MRNS, so all three replicas can rest
+* with no current, and power-down parks them in exactly that state. MSU conducts only while
+* vbpc sits above vbnc, which never happens once biased. MSUS opens the path in power-down.
+XMSU vbp vbpc su vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ pulls vbnc up and vbp down after release
+XMSUS su pdb vbnc vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch, long for low leakage in power-down
+
+* first-stage output clamp
+* In an overload the whole tail flows into one side, and without the clamp o1 falls to about
+* 80 mV, dragging the tail and vbnc down with it. MCL holds o1 near 0.4 V so that the stack
+* stays biased and comes back within a few clocks. It sits at the edge of conduction at fast_hot,
+* so it has minimum length, which leaks least here at low drain voltage and is strongest at high.
+XMCLP vdd vbnc o1p vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ costs 0.3 dB of dc gain at fast_hot
+XMCLN vdd vbnc o1n vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ costs 0.3 dB of dc gain at fast_hot
 
 * level shift to the second stage
 * The follower drop falls with temperature faster than M6's Vsg, so the first-stage output
@@ -91,6 +108,10 @@ XMOFF4 g6p pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XMOFF5 g6n pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static clamp
 XMOFF6 vbpc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static clamp
 XMOFF7 vbnc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static clamp
+
+* output park
+XMPKP outp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static clamp
+XMPKN outn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static clamp
 
 * wire load estimate
 CWOP outp vss 10f

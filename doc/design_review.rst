@@ -76,13 +76,13 @@ Second review
    * - S1
      - After power-down the DACs drive the integrator to saturation within two clocks. A V-to-I that steers fully only near 1 V lets ring31 run above fs/2, where the XOR count folds below mid-scale, so the loop latches.
      - high
-     - The vtoi tail limits the signal current, so ring31 stays below fs/2 at any node-A voltage.
-     - ``vco_tuning`` bench prints the count at node-A voltages well beyond the linear range.
+     - The vtoi takes its output as the remainder of a fixed current, so ring31 stays between about one count and 28 counts at any node-A voltage, below fs/2. A closed-loop run with a saturated integrator held 26 to 28 counts, with no fold.
+     - ``vco_tuning`` bench prints the count at node-A voltages well beyond the linear range. The closed-loop wake-up at 0 and +-0.5 V is not built yet (pending ``wake_loop``).
    * - S2
      - A bit that stays high for two clocks makes both flip-flops toggle, and the XOR can glitch. Only codes above mid-scale do this, so the charge error is half-wave rectified and gives a second harmonic near -63 dB.
      - high
-     - Measure the charge error of the real sampler and DAC unit for each bit pair and apply it in the model.
-     - pending: the model is not built yet.
+     - The ``glitch`` bench measures the charge of the real sampler and DAC unit for each bit pair. The held-1 dip is negligible, but the DAC current fell 27 to 46 ps later than it rose, which gave -50 dBc. The sampler was redrawn with equal rise and fall delays (-55 dBc at slow_cold, -70 dBc at typ). The unit itself still adds 13 to 19 ps, so the case stays open, and the model must apply the four pair errors.
+     - ``glitch`` bench, project row ``dac_pair_hd2`` (pending); the model part is pending.
    * - S3
      - With the clock stopped, a pulse on pd is never sampled by logic that clears on a clock edge, so data_valid stays high through power-down and wake-up.
      - medium
@@ -91,5 +91,5 @@ Second review
    * - S4
      - An NMOS common-source second stage sets the first-stage output at Vgs2 above vss, which leaves the telescopic stack about 50 mV at fast and hot.
      - high
-     - A PMOS common-source second stage with an NMOS load.
-     - ``ota`` bench ``saturation_margin_mv`` at slow_cold and fast_hot.
+     - The case holds. A plain PMOS common-source stage was also tried and fails at one corner or the other, because its Vsg moves more than the stack allows. The ota uses an NMOS follower into a PMOS common-source stage, which places the first-stage output where the stack needs it at both corners.
+     - ``ota`` bench ``saturation_margin_mv``: 66 mV at slow_cold and 56 mV at fast_hot.

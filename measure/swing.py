@@ -31,6 +31,11 @@ def write_deck(variant, folder, root):
     bits = " ".join(f"v({name})" for name in function.MAIN_BITS)
     if variant == "assisted":
         bits += " " + " ".join(f"v({name})" for name in function.AUX_BITS)
+    # the bench-only netlist has no assistant ring to kick
+    start = (root / "benches/start.inc").read_text()
+    if variant == "unassisted":
+        start = "\n".join(line for line in start.splitlines() if "xqa." not in line)
+    text = text.replace(".include $ROOT/benches/start.inc", start)
     text = (text.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
                 .replace("$SIGNOFF_NETLIST", os.environ["SIGNOFF_NETLIST"])
                 .replace("$ROOT", str(root))

@@ -26,7 +26,7 @@ def quantizer(name, ring, cells, inputs):
     lines = [f"* {name.replace('_', ' ').capitalize()}", STAMP,
              f".subckt {name} {inputs} clk pd {bus('d', cells)} ibias vtune vdd vss"]
     if name == "quantizer_aux":
-        lines += ["", "* attenuator", "xatt inp inn attp attn attenuator"]
+        lines += ["", "* attenuator", "xatt inp inn attp attn vss attenuator"]
         drive = "attp attn"
     else:
         drive = "inp inn"

@@ -36,7 +36,7 @@ In power-down (`pd` high) every current is off, the gate lines park at their off
 | ota | inp inn outp outn vcmref ibias pd vdd vss | Telescopic NMOS-input first stage, common-source second stage, Miller compensation, continuous-time CMFB to vcmref. outp rises with inp. |
 | integrator | vinp vinn sump sumn outp outn vcmref ibias pd vdd vss | Rin from vinp to sump and vinn to sumn, Cint from sump to outn and sumn to outp, and the ota with inp = sump. The differential output outp - outn rises with vinp - vinn. |
 | adder | vintp vintn ap an vss | Ra from each integrator output to node A, CA from each node-A side to vss. |
-| attenuator | vinp vinn outp outn | Differential rppd divider that keeps the 0.75 V common mode. |
+| attenuator | vinp vinn outp outn vss | Differential rppd divider that keeps the 0.75 V common mode. |
 | vtoi | inp inn startp startn ibias pd vdd vss | Degenerated V-to-I. startp and startn are the gate voltages of the ring's PMOS and NMOS starving devices. The ring frequency rises with inp - inn and saturates below fs/2 at any input. |
 | vco_stage | in out bp bn vtune vdd vss | Current-starved inverter with a MOS varactor from out to vtune. |
 | ring31, ring7 | ph0 ... phN-1 bp bn vtune vdd vss | N vco_stage cells in a ring. |
