@@ -63,8 +63,8 @@ XMSUS su pdb vbnc vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 * 80 mV, dragging the tail and vbnc down with it. MCL holds o1 near 0.4 V so that the stack
 * stays biased and comes back within a few clocks. It sits at the edge of conduction at fast_hot,
 * so it has minimum length, which leaks least here at low drain voltage and is strongest at high.
-XMCLP vdd vbnc o1p vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ costs 0.3 dB of dc gain at fast_hot
-XMCLN vdd vbnc o1n vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ costs 0.3 dB of dc gain at fast_hot
+XMCLP vdd vbnc o1p vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 3 um lets o1 collapse at slow_cold, 10 um costs 1 dB of gain at fast_hot
+XMCLN vdd vbnc o1n vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 3 um lets o1 collapse at slow_cold, 10 um costs 1 dB of gain at fast_hot
 
 * level shift to the second stage
 * The follower drop falls with temperature faster than M6's Vsg, so the first-stage output

@@ -29,16 +29,16 @@ The output word is Y = ones(d1) + 4 ones(d2), with d2 taken one clock earlier, i
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/adc.toml BENCH` on the kit's typical, slow_cold and fast_hot corners. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
+Every figure below comes from the schematic (no layout is drawn yet), from a `signoff run` of the configuration in a clean clone at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. The DAC pair figures come from `signoff sim signoff/adc.toml glitch` runs of the same circuits. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| OTA phase margin | >= 55 deg | 74.7 | 78.5 | 72.3 | ota | met |
-| Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 57.9 | ota | met |
+| OTA phase margin | >= 55 deg | 74.6 | 78.4 | 72.1 | ota | met |
+| Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 58.0 | ota | met |
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
-| Power-down current at 125 C | <= 10 uA | 3.5 | 1.25 | no value | powerdown | open: the run does not converge at fast_hot |
+| Power-down current at 125 C | <= 10 uA | 2.96 | 1.06 | no value | powerdown | open: the run does not converge at fast_hot |
 | DAC pair second harmonic, estimate | <= -74 dBc | -70.4 | -55.1 | -64.8 | glitch | open |
-| Whole-modulator rows (function, swing, power) | see the specification | | | | function, swing, power | open |
+| Whole-modulator rows (function, swing, power) | see the specification | | | | function, swing, power | open: not yet run to completion |
 | Model rows (SNDR, model agreement) | see the specification | | | | model | not built |
 
 The OTA's loaded GBW is 86 to 127 MHz (plan: 300 MHz), and its flicker noise is 50 to 72 uVrms in band (printed apart from the thermal row). The whole modulator simulates at about 34 CPU minutes per microsecond, which sets the length of every whole-modulator record (doc/notes/simulation-speed.md).

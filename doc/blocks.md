@@ -27,7 +27,7 @@ A pin named `ibias` takes a current from the bias block, which sources it from a
 
 The DAC units receive gate voltages instead (`vbp`, `vbn`), because 118 units share them. The bias block makes each pair with diode-connected devices of exactly the unit's source sizes, so the unit current is a mirror ratio of Iref.
 
-In power-down (`pd` high) every current is off, the gate lines park at their off rails (vbp at vdd, vbn at vss), vtune is preset to mid-range and every sampler bit is held low.
+In power-down (`pd` high) every current is off, the gate lines park at their off rails (vbp at vdd, vbn at vss), the ota outputs park at vss, vtune is preset to mid-range and every sampler bit is held low.
 
 ## Leaves
 

@@ -4,9 +4,9 @@ The plan budgets a loaded GBW near 300 MHz. The ota testbench measures the gain 
 
 | Corner | GBW (MHz) | Loop unity gain (MHz) | Phase margin (deg) | DC gain (dB) |
 |---|---|---|---|---|
-| typ | 108 | 91 | 74.7 | 67.3 |
-| slow_cold | 127 | 108 | 78.6 | 67.2 |
-| fast_hot | 86 | 70 | 72.1 | 65.2 |
+| typ | 107 | 90 | 74.5 | 67.1 |
+| slow_cold | 126 | 108 | 78.2 | 67.3 |
+| fast_hot | 85 | 70 | 72.0 | 64.2 |
 
 The GBW budget is not met.
 
@@ -18,4 +18,4 @@ The second stage must run in strong inversion (gm/Id about 4.6) to place the fir
 
 A slower integrator leaks part of each DAC charge into Rin while the summing nodes swing (about 10 mV peak for one DAC1 flip). With Cint at the ideal 4.17 pF one DAC1 flip moved node A by 22.0 mV at typ instead of 25 mV. Cint was cut to 3.63 pF to restore 25 mV at typ (see the integrator coefficient note). A faster ota would shrink this loss and its spread over corners.
 
-The OTA draws 1.34 mA at typ (1.60 mW), inside the 1.8 mW budget. More second-stage current is the direct way to more bandwidth.
+The OTA draws 1.37 mA at typ (1.65 mW, ibias included), inside the 1.8 mW budget. The o1 clamp of the start-up note costs 1 dB of dc gain at fast_hot. More second-stage current is the direct way to more bandwidth.

@@ -4,9 +4,9 @@ The noise testbench prints the thermal part (the noise row) and the flicker part
 
 | Corner | Thermal in band (uVrms) | Flicker from 10 Hz (uVrms) | Total (uVrms) |
 |---|---|---|---|
-| typ | 24.3 | 57 | 62 |
-| slow_cold | 22.2 | 50 | 55 |
-| fast_hot | 29.1 | 72 | 77 |
+| typ | 24.3 | 56 | 61 |
+| slow_cold | 22.2 | 50 | 54 |
+| fast_hot | 29.1 | 70 | 76 |
 
 ## Cause
 

@@ -45,8 +45,8 @@ The ota testbench gives these margins with all 58 transistor DAC units and the a
 
 | Corner | Tail | Input | NMOS cascode | PMOS cascode | Load | Row figure |
 |---|---|---|---|---|---|---|
-| typ | 111 | 82 | 71 | 96 | 77 | 71 mV |
-| slow_cold | 118 | 94 | 66 | 111 | 80 | 66 mV |
-| fast_hot | 82 | 61 | 56 | 64 | 64 | 56 mV |
+| typ | 111 | 82 | 73 | 94 | 77 | 73 mV |
+| slow_cold | 118 | 94 | 68 | 109 | 80 | 68 mV |
+| fast_hot | 82 | 61 | 58 | 61 | 65 | 58 mV |
 
-The 80 mV budget at slow_cold is not met (66 mV). fast_hot is the tightest corner, because every weakly inverted device needs about 0.16 V there. With the input gate held at 0.75 V the four upper devices share 0.57 V + Vgs - vdsat of the input, about 0.23 V of margin in total at fast_hot, so about 58 mV each is the most this stack can give.
+The 80 mV budget at slow_cold is not met (68 mV). fast_hot is the tightest corner, because every weakly inverted device needs about 0.16 V there. With the input gate held at 0.75 V the four upper devices share 0.57 V + Vgs - vdsat of the input, about 0.23 V of margin in total at fast_hot, so about 58 mV each is the most this stack can give.
