@@ -38,7 +38,9 @@ Every figure below comes from the schematic (no layout is drawn yet), from a `si
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
 | Power-down current at 125 C | <= 10 uA | 2.96 | 1.06 | no value | powerdown | open: the run does not converge at fast_hot |
 | DAC pair second harmonic, estimate | <= -74 dBc | -70.4 | -55.1 | -64.8 | glitch | open |
-| Whole-modulator rows (function, swing, power) | see the specification | | | | function, swing, power | open: not yet run to completion |
+| Supply power, zero input, 100 clocks | <= 8.5 mW | not yet run to completion | | | power | judged at typ in CI |
+| Whole-modulator rows (function, swing) | see the specification | | | | function, swing | open: the loop does not yet regulate after start-up |
+| Frequency lock, wake-up, feedback loops | see the specification | | | | vco_tuning, wakeup, loops | open: not yet run to completion at every corner |
 | Model rows (SNDR, model agreement) | see the specification | | | | model | not built |
 
 The OTA's loaded GBW is 86 to 127 MHz (plan: 300 MHz), and its flicker noise is 50 to 72 uVrms in band (printed apart from the thermal row). The whole modulator simulates at about 34 CPU minutes per microsecond, which sets the length of every whole-modulator record (doc/notes/simulation-speed.md).
