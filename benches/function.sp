@@ -1,4 +1,4 @@
 * Whole modulator, -3 dBFS sine, short record
-.param warmup=32 record=128
+.param warmup=48 record=128
 .include $ROOT/benches/function_body.inc
 .end

@@ -15,9 +15,11 @@ vclk clksrc 0 pulse(0 {vdd} 3n 100p 100p 3.025n {ts})
 rclk clksrc clk 50
 vpd pd 0 0
 
-* input, sine starts at its trough with the record
-vinp inpsrc 0 sin({vcm} {amp} {fin} {warmup * ts} 0 -90)
-vinn innsrc 0 sin({vcm} {-amp} {fin} {warmup * ts} 0 -90)
+* input, sine from the start
+* A sine that began with the record would step the input there, and the
+* decimated samples that straddle the step would not fit a sine.
+vinp inpsrc 0 sin({vcm} {amp} {fin})
+vinn innsrc 0 sin({vcm} {-amp} {fin})
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
 
@@ -36,7 +38,7 @@ xmod vinp vinn vref clk pd
 + v(d1_20) v(d1_21) v(d1_22) v(d1_23) v(d1_24) v(d1_25) v(d1_26) v(d1_27) v(d1_28) v(d1_29) v(d1_30)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6)
 
-.tran {ts/4} {tstop} uic
+.tran {ts/4} {tstop}
 
 .control
 set num_threads=1

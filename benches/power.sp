@@ -35,7 +35,7 @@ xmod vinp vinn vref clk pd
 .option method=gear reltol=1e-3 trtol=20 klu
 
 .save i(vdd)
-.tran {ts/4} {tstop} uic
+.tran {ts/4} {tstop}
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@ $MODULATOR
 .option method=gear reltol=1e-3 trtol=20 klu
 
 .save v(xmod.ap) v(xmod.an) $BITS
-.tran {ts/4} {tstop} uic
+.tran {ts/4} {tstop}
 
 .control
 set num_threads=1

@@ -59,21 +59,25 @@ xmoc2 ib_v7 vpc so2 vdd sg13_lv_pmos w=12u l=0.25u ng=12 ad=2.28p as=2.58p pd=16
 xmo3 so3 vpm vdd vdd sg13_lv_pmos w=12u l=0.5u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 xmoc3 ib_rep vpc so3 vdd sg13_lv_pmos w=12u l=0.25u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 
-* DAC1 gate lines, 4.17 uA
-xmf1 sf1 vpm vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
-xmfc1 vbn1 vpc sf1 vdd sg13_lv_pmos w=5u l=0.25u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
-xmdn1 vbn1 vbn1 vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the DAC unit sink
-xmsp1 ssp1 nref vss vss sg13_lv_nmos w=5u l=2u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
-xmspc1 vbp1 vnc ssp1 vss sg13_lv_nmos w=5u l=0.5u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
-xmdp1 vbp1 vbp1 vdd vdd sg13_lv_pmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ same as the DAC unit source
+* DAC1 gate lines, eight units of 4.17 uA
+* Each line holds the gates of 59 units, about 6 pF on the pmos line. A master
+* of one unit took about 1 us to charge them after power-down, so each master
+* is eight units wide and carries eight unit currents.
+xmf1 sf1 vpm vdd vdd sg13_lv_pmos w=40u l=0.5u ng=40 ad=7.6p as=8.2p pd=55.2u ps=58.2u $ 33.3 uA
+xmfc1 vbn1 vpc sf1 vdd sg13_lv_pmos w=40u l=0.25u ng=40 ad=7.6p as=8.2p pd=55.2u ps=58.2u
+xmdn1 vbn1 vbn1 vss vss sg13_lv_nmos w=8u l=8u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight DAC unit sinks
+xmsp1 ssp1 nref vss vss sg13_lv_nmos w=40u l=2u ng=40 ad=7.6p as=8.2p pd=55.2u ps=58.2u $ 33.3 uA
+xmspc1 vbp1 vnc ssp1 vss sg13_lv_nmos w=40u l=0.5u ng=40 ad=7.6p as=8.2p pd=55.2u ps=58.2u
+xmdp1 vbp1 vbp1 vdd vdd sg13_lv_pmos w=48u l=3u ng=8 ad=9.12p as=10.2p pd=57.52u ps=64.72u $ eight DAC unit sources
 
-* ELD gate lines, 0.94 uA
-xmfe sfe vpm vdd vdd sg13_lv_pmos w=1.125u l=0.5u ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
-xmfce vbne vpc sfe vdd sg13_lv_pmos w=1.125u l=0.25u ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
-xmdne vbne vbne vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the DAC unit sink
-xmspe sspe nref vss vss sg13_lv_nmos w=1.125u l=2u ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
-xmspce vbpe vnc sspe vss sg13_lv_nmos w=1.125u l=0.5u ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
-xmdpe vbpe vbpe vdd vdd sg13_lv_pmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ same as the DAC unit source
+* ELD gate lines, sixteen units of 0.94 uA
+* The same 59-unit load on a fifth of the current, so sixteen units.
+xmfe sfe vpm vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u $ 15 uA
+xmfce vbne vpc sfe vdd sg13_lv_pmos w=18u l=0.25u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u
+xmdne vbne vbne vss vss sg13_lv_nmos w=16u l=8u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u $ sixteen DAC unit sinks
+xmspe sspe nref vss vss sg13_lv_nmos w=18u l=2u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u $ 15 uA
+xmspce vbpe vnc sspe vss sg13_lv_nmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u
+xmdpe vbpe vbpe vdd vdd sg13_lv_pmos w=96u l=3u ng=16 ad=18.24p as=19.32p pd=115.04u ps=124.04u $ sixteen DAC unit sources
 
 * replica of the assistant quantizer
 * The replica inputs sit on the vref pin, which is valid before release, so

@@ -34,18 +34,19 @@ xccn on vdd cap_cmim w=7u l=7u $ dominant pole, 80 fF
 
 * degeneration
 * The loops hold xp at inp and xn at inn, so the resistor current is exactly
-* (inp - inn) / Rdeg. Unequal sinks put the rest point low in the range,
-* because the ring count bends over at high current.
-xmsp xp ibias vss vss sg13_lv_nmos w=3u l=1u ng=6 ad=0.57p as=0.72p pd=5.28u ps=6.88u $ 15 uA, covers the range below rest with margin
-xmsn xn ibias vss vss sg13_lv_nmos w=4u l=1u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u $ 20 uA, the range above rest
+* (inp - inn) / Rdeg. The rest point sits below the middle of the range,
+* because the ring count bends over at high current. The ring7 instances
+* share the rest current, and the lock range at slow_cold keeps it near 15 uA.
+xmsp xp ibias vss vss sg13_lv_nmos w=3.5u l=1u ng=7 ad=0.74p as=0.74p pd=6.96u ps=6.96u $ 17.5 uA, covers the range below rest with margin
+xmsn xn ibias vss vss sg13_lv_nmos w=3.5u l=1u ng=7 ad=0.74p as=0.74p pd=6.96u ps=6.96u $ 17.5 uA, the range above rest
 xm5p xp op vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xm5n xn on vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xrdeg xp xn vss rppd w=0.5u l=42.4u b=0 $ 21.7 kOhm sets 40 counts/V on ring31
+xrdeg xp xn vss rppd w=0.5u l=28.8u b=0 $ 14.8 kOhm, 40 counts/V on ring31 at typ
 
 * subtract from the full range
 * A copy of the n-side current is taken from a fixed 30 uA, so the remainder
 * rises with inp - inn and stays between zero and 30 uA whatever the input.
-* The p-side sink exceeds 30 - 20 uA, so the floor is reached first.
+* The p-side sink exceeds 30 - 17.5 uA, so the floor is reached first.
 xm8n tsub on vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ copy of xm5n
 xmk tsub ibias vss vss sg13_lv_nmos w=6u l=1u ng=12 ad=1.14p as=1.29p pd=10.56u ps=12.16u $ 30 uA, top of the range
 xmdt tsub tsub vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ same density as xm5n

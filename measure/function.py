@@ -9,7 +9,7 @@ from measure import decimate, sine, wrdata
 
 CLOCK = 160e6
 PERIOD = 1 / CLOCK
-WARMUP = 32
+WARMUP = 48
 SIGNAL = CLOCK / 256
 RATIO = 8
 MAIN_BITS = [f"d1_{k}" for k in range(31)]

@@ -84,9 +84,9 @@ def sine_words(clocks, amplitude=8.5, noise=0.0, seed=3):
 
 def test_sinad_of_a_dithered_sine_is_high():
     print("fitting a dithered sine after sinc3 decimation")
-    strobes, words = sine_words(32 + 129)
+    strobes, words = sine_words(function.WARMUP + 129)
     clean = function.sinad_of_record(strobes, words, 128)
-    strobes, noisy = sine_words(32 + 129, noise=3.0)
+    strobes, noisy = sine_words(function.WARMUP + 129, noise=3.0)
     assert clean > 35
     assert function.sinad_of_record(strobes, noisy, 128) < clean - 6
 

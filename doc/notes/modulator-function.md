@@ -1,0 +1,17 @@
+# Function record at typical
+
+The row function_typical asks for at least 50 dB SINAD at typ after sinc3 decimation by 8. The record in CI is 128 clocks after a 48-clock warm-up, which gives 16 decimated samples.
+
+## Attempt 1
+
+`signoff sim signoff/adc.toml function --corner typ` with the pinned operating-point start (doc/notes/modulator-start.md), the DAC line masters eight and sixteen units wide, and the V-to-I with equal 17.5 uA sinks and an 18.1 kOhm degeneration, printed these figures. The run took about 48 CPU minutes on a loaded machine.
+
+| Figure | Value |
+|---|---|
+| sinad_db | 47.27 |
+| record_mean_code | 31.6 |
+| record_min_code, record_max_code | 16, 43 |
+
+That is 2.7 dB short. A scratch run of the same deck, 81 clocks with node voltages saved, shows the loop regulating from about 110 ns with node A within 0.1 V and vtune locked near 0.41 V. The code still jumps by 4 to 9 from one clock to the next. Those jumps follow the assistant code: when d2 steps by two, d1 does not move the other way in the next clock, so the assistant's quantization error reaches Y with little shaping. DAC2 into node A is meant to cancel it, and the next step is to measure its weight against the main ring's gain (about 39 counts/V at typ) and against the node-A and V-to-I delays.
+
+In that scratch run the per-clock error of Y against the input is about 3 codes rms. For one-code quantization shaped by (1 - z^-1)^2 the textbook figure is about 0.7 codes rms, so the excess points at the loop, not at the record. No ideal-loop run was made to confirm the figure the record could reach.
