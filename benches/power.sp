@@ -43,8 +43,16 @@ run
 rusage cputime
 
 * mean supply current over the last clocks
-meas tran idd avg i(vdd) from=$&window_start to=$&window_stop
-let total_mw = -idd * supply * 1000
-print total_mw
+* A transient that stopped early still leaves a measure of zero, so the
+* figure is printed only when the run reached the end of the window.
+let tend = 0
+let tend = time[length(time) - 1]
+if tend ge window_stop * 0.999
+  meas tran idd avg i(vdd) from=$&window_start to=$&window_stop
+  let total_mw = -idd * supply * 1000
+  print total_mw
+else
+  echo the transient stopped before the end of the window, no power figure
+end
 .endc
 .end

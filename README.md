@@ -29,21 +29,24 @@ The output word is Y = ones(d1) + 4 ones(d2), with d2 taken one clock earlier, i
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from a `signoff run` of the configuration in a clean clone at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. The DAC pair figures come from `signoff sim signoff/adc.toml glitch` runs of the same circuits. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
+Every figure below comes from the schematic (no layout is drawn yet). Unless the row says otherwise, it comes from the clean-clone CI run (`signoff run`) of the commit that added the pinned operating-point start, at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| OTA phase margin | >= 55 deg | 74.6 | 78.4 | 72.1 | ota | met |
+| OTA phase margin | >= 55 deg | 74.5 | 78.2 | 72.0 | ota | met |
 | Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 58.0 | ota | met |
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
-| Power-down current at 125 C | <= 10 uA | 2.96 | 1.06 | no value | powerdown | open: the run does not converge at fast_hot |
-| DAC pair second harmonic, estimate | <= -74 dBc | -70.4 | -55.1 | -64.8 | glitch | open |
-| Supply power, zero input, 100 clocks | <= 8.5 mW | not yet run to completion | | | power | judged at typ in CI |
-| Whole-modulator rows (function, swing) | see the specification | | | | function, swing | open: the loop does not yet regulate after start-up |
-| Frequency lock, wake-up, feedback loops | see the specification | | | | vco_tuning, wakeup, loops | open: not yet run to completion at every corner |
+| Power-down current at 125 C | <= 10 uA | 3.02 | 0.95 | 9.68 | powerdown | met |
+| Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 60.4 | 63.9 | 55.8 | loops | met |
+| Ring31 rest count, from `signoff sim` runs of the same circuits | 13.5 to 17.5 | 14.31 | 13.42 | 15.61 | vco_tuning | open |
+| Wake-up settle, from `signoff sim` runs of the same circuits | <= 1.0 us | 0.72 | no value, ring7 still moving at 1 us | not run to completion | wakeup | open |
+| SINAD after sinc3 by 8, -3 dBFS, from a `signoff sim` run | >= 50 dB | 47.3 | | | function | open |
+| Supply power, zero input, 100 clocks | <= 8.5 mW | no value, the run stops at 5 ns | | | power | open |
+| Swing ratio and transfer error | see the specification | no value, the assisted run stops | | | swing | open |
+| DAC pair second harmonic, estimate, from earlier `signoff sim` runs | <= -74 dBc | -70.4 | -55.1 | -64.8 | glitch | open |
 | Model rows (SNDR, model agreement) | see the specification | | | | model | not built |
 
-The OTA's loaded GBW is 86 to 127 MHz (plan: 300 MHz), and its flicker noise is 50 to 72 uVrms in band (printed apart from the thermal row). The whole modulator simulates at about 34 CPU minutes per microsecond, which sets the length of every whole-modulator record (doc/notes/simulation-speed.md).
+The whole modulator now regulates at typ about 110 ns after its operating point (design note "Whole-modulator start" in doc/notes). The OTA's loaded GBW is 86 to 127 MHz (plan: 300 MHz), and its flicker noise is 50 to 70 uVrms in band (printed apart from the thermal row). The whole modulator simulates at about 34 CPU minutes per microsecond, which sets the length of every whole-modulator record (design note "Simulation speed of the whole modulator" in doc/notes).
 
 ## Commands
 

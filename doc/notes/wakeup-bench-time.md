@@ -1,6 +1,6 @@
 # Wake-up testbench run time
 
-The wake-up testbench runs two transients per corner, one with vtune held at 0 V until release and one from the power-down preset. Each holds the bias block with its frequency-locked loop, the integrator with the adder, both V-to-I converters with their rings, and a 59-unit DAC load on each gate-line pair. This note records why the first version never finished and what was changed to bring it within the bench time-out.
+The wake-up testbench runs two transients per corner, one with vtune held at 0 V until release and one from the power-down preset. Each holds the bias block with its frequency-locked loop, the integrator with the adder, both V-to-I converters with their rings, and a 59-unit DAC load on each gate-line pair.
 
 ## What failed
 
@@ -16,8 +16,8 @@ The step count is set by the clock. At reltol=1e-3, 68 of the 91 time points of 
 
 | Change | Effect at typ |
 |---|---|
-| Each ring phase carries 2.1 fF in place of a held sampler | run time down to a third. The ring frequency with the capacitors was within 0.5% of the one with samplers at typ, 0.8% lower at slow_cold and 1.3% higher at fast_hot (vtune 0.4 V) |
-| reltol=1e-3 in place of 1e-4 | 1,085 against 2,278 CPU seconds for one 1.3 us start from 0 V. The settle figures of bias, common mode and DAC currents moved by under 0.004 us, the mean ring frequencies by under 0.1%, and the spread of the ring31 period stayed at 0.14% |
+| Each ring phase carries 2.1 fF in place of a held sampler | run time down to a third. No full testbench run with the held samplers was completed to compare the settle figures. The ring frequency with the capacitors was within 0.5% of the one with samplers at typ, 0.8% lower at slow_cold and 1.3% higher at fast_hot (vtune 0.4 V) |
+| reltol=1e-3 in place of 1e-4 | 1,085 against 2,278 CPU seconds for one start from 0 V over a 1.35 us window. The settle figures of bias, common mode and DAC currents moved by under 0.004 us, the mean ring frequencies by under 0.1%, and the spread of the ring31 period stayed at 0.14% |
 | KLU in place of the Sparse solver | factor and solve took 9% of the run, so at most that is saved. It was not timed on its own |
 | Window of 1.1 us after release, 50 ns of power-down before it with a 1 ns maximum step | the longest settle that can be shown is 1.0 us, the limit of the specification |
 
@@ -33,4 +33,10 @@ The ring7 settle moved from 0.92 us to 0.70 us with the reltol change, because i
 
 ## Result
 
-CPU_RESULT_PLACEHOLDER
+| Corner | CPU seconds, both starts | Wall seconds |
+|---|---|---|
+| typ | 1,713 | 1,891 |
+| slow_cold | 1,606 | 1,780 |
+| fast_hot | not complete, ended from outside at 1,279 during the second start | |
+
+The testbench is still more than twice the 12 CPU minutes per corner that the regression run allows it, and on a loaded machine its wall time passes the default 30-minute bench time-out. A run of the whole configuration on a fully loaded machine stopped all three corners at that time-out with no figure. If you run it in the regression, the wakeup entry needs a `minutes` key of about 45 until a faster testbench is found. The next candidates are a clock without breakpoints, started with a short maximum step so that the release does not fail, and a check of reltol=2e-3 against these figures. Neither was run.

@@ -15,7 +15,16 @@ The gate lines are judged by the unit current that they set, because 1% of curre
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table gives the printed figures in us, each the worst of the start from 0 V and the start from the preset. The runs used plain ngspice with the same model, corner and option lines as signoff, and the V-to-I with 14.8 kOhm of degeneration.
+
+| Corner | bias | cm | vbp1 | vbn1 | vbpe | vbne | ring31 | ring7 | settle_us |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.284 | 0.247 | 0.326 | 0.259 | 0.388 | 0.305 | 0.597 | 0.723 | 0.723 |
+| slow_cold | 0.388 | 0.348 | 0.414 | 0.364 | 0.484 | 0.358 | 0.758 | still moving | withheld |
+
+At typ the figure is within the 1 us limit. At slow_cold the row is missed: the assistant ring7, started from 0 V, last left its band 0.96 us after release, but the mean of its last four periods was still 0.89% above the mean of the four before, so the testbench reports it as unsettled and prints no settle_us. The run at fast_hot was ended from outside during its second start. Its first start (from 0 V) gave 0.70 us for ring31 and 0.73 us for ring7, read from the rise times in its log by the same rules, and no figure for the other quantities.
+
+With the new DAC gate-line masters, every unit current is within 1% 0.26 to 0.48 us after release, so the gate lines are not the slowest quantity at typ or slow_cold.
 
 ## Dead time after release
 
