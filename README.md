@@ -38,9 +38,9 @@ Every figure below comes from the schematic (no layout is drawn yet). Unless the
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
 | Power-down current at 125 C | <= 10 uA | 3.02 | 0.95 | 9.68 | powerdown | met |
 | Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 60.4 | 63.9 | 55.8 | loops | met |
-| Ring31 rest count, from `signoff sim` runs of the same circuits | 13.5 to 17.5 | 14.31 | 13.42 | 15.61 | vco_tuning | open |
-| Wake-up settle, from `signoff sim` runs of the same circuits | <= 1.0 us | 0.72 | no value, ring7 still moving at 1 us | not run to completion | wakeup | open |
-| SINAD after sinc3 by 8, -3 dBFS, from a `signoff sim` run | >= 50 dB | 47.3 | | | function | open |
+| Ring31 rest count | 13.5 to 17.5 | 14.31 | 13.42 | 15.61 | vco_tuning | open |
+| Wake-up settle, from plain ngspice runs of the same deck | <= 1.0 us | 0.72 | no value, ring7 still moving at 1 us | not run to completion; the CI run timed out at every corner | wakeup | open |
+| SINAD after sinc3 by 8, -3 dBFS | >= 50 dB | 47.3 | | | function | open |
 | Supply power, zero input, 100 clocks | <= 8.5 mW | no value, the run stops at 5 ns | | | power | open |
 | Swing ratio and transfer error | see the specification | no value, the assisted run stops | | | swing | open |
 | DAC pair second harmonic, estimate, from earlier `signoff sim` runs | <= -74 dBc | -70.4 | -55.1 | -64.8 | glitch | open |
