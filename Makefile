@@ -14,7 +14,7 @@ modulator:
 
 # loop coefficients
 loop:
-	$(PYTHON) scripts/loop_coefficients.py
+	$(PYTHON) -m scripts.loop_coefficients
 
 pytest:
 	$(PYTHON) -m pytest -v tests

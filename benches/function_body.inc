@@ -6,14 +6,10 @@
 
 .param ts=6.25n fin='160e6/256' amp=0.1768 vcm=0.75
 .param tstop='(warmup + record + 1) * ts'
+.csparam warmup_clocks={warmup}
+.csparam record_clocks={record}
 
-* supply, reference and clock
-vdd vdd 0 {vdd}
-vref vrefsrc 0 0.6
-rref vrefsrc vref 1k
-vclk clksrc 0 pulse(0 {vdd} 3n 100p 100p 3.025n {ts})
-rclk clksrc clk 50
-vpd pd 0 0
+.include $ROOT/benches/pins.inc
 
 * input, sine from the start
 * A sine that began with the record would step the input there, and the
@@ -30,15 +26,12 @@ xmod vinp vinn vref clk pd
 
 .include $ROOT/benches/start.inc
 
-* KLU and a looser tolerance for the whole modulator
-.option method=gear reltol=1e-3 trtol=20 klu
-
 .save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d1_8) v(d1_9)
 + v(d1_10) v(d1_11) v(d1_12) v(d1_13) v(d1_14) v(d1_15) v(d1_16) v(d1_17) v(d1_18) v(d1_19)
 + v(d1_20) v(d1_21) v(d1_22) v(d1_23) v(d1_24) v(d1_25) v(d1_26) v(d1_27) v(d1_28) v(d1_29) v(d1_30)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6)
 
-.tran {ts/4} {tstop}
+.tran {ts/4} {tstop} 0 {ts/16}
 
 .control
 set num_threads=1
@@ -46,6 +39,10 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage cputime
+
+* record lengths for the measurement
+echo "warmup_clocks = $&warmup_clocks" > function_params.txt
+echo "record_clocks = $&record_clocks" >> function_params.txt
 
 * sample bits once a clock, mid-bit
 linearize

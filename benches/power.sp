@@ -10,13 +10,7 @@
 .csparam window_stop={tstop}
 .csparam supply={vdd}
 
-* supply, reference and clock
-vdd vdd 0 {vdd}
-vref vrefsrc 0 0.6
-rref vrefsrc vref 1k
-vclk clksrc 0 pulse(0 {vdd} 3n 100p 100p 3.025n {ts})
-rclk clksrc clk 50
-vpd pd 0 0
+.include $ROOT/benches/pins.inc
 
 * zero differential input
 vinp inpsrc 0 {vcm}
@@ -31,11 +25,8 @@ xmod vinp vinn vref clk pd
 
 .include $ROOT/benches/start.inc
 
-* KLU and a looser tolerance for the whole modulator
-.option method=gear reltol=1e-3 trtol=20 klu
-
 .save i(vdd)
-.tran {ts/4} {tstop}
+.tran {ts/4} {tstop} 0 {ts/16}
 
 .control
 set num_threads=1

@@ -15,7 +15,6 @@
 .ic v(xmod.vintp)=0.6 v(xmod.vintn)=0.6
 .ic v(xmod.vtune)=0.6
 
-* pin loads of the bench sources
-cclk clk 0 20f
+* input pin loads
 cvinp vinp 0 50f
 cvinn vinn 0 50f

@@ -11,13 +11,7 @@
 .param t1='(warmup + dwell) * ts' t2='(warmup + 2 * dwell) * ts'
 .param tstop='(warmup + 3 * dwell + 1) * ts'
 
-* supply, reference and clock
-vdd vdd 0 {vdd}
-vref vrefsrc 0 0.6
-rref vrefsrc vref 1k
-vclk clksrc 0 pulse(0 {vdd} 3n 100p 100p 3.025n {ts})
-rclk clksrc clk 50
-vpd pd 0 0
+.include $ROOT/benches/pins.inc
 
 * input steps, each side moves a quarter volt
 vinp inpsrc 0 pwl(0 {vcm} {t1} {vcm} {t1 + edge} {vcm + step} {t2} {vcm + step} {t2 + edge} {vcm - step})
@@ -29,11 +23,8 @@ $MODULATOR
 
 .include $ROOT/benches/start.inc
 
-* KLU and a looser tolerance for the whole modulator
-.option method=gear reltol=1e-3 trtol=20 klu
-
 .save v(xmod.ap) v(xmod.an) $BITS
-.tran {ts/4} {tstop}
+.tran {ts/4} {tstop} 0 {ts/16}
 
 .control
 set num_threads=1

@@ -74,6 +74,9 @@ def test_worst_polarity_is_taken_in_both_orders():
     assert swing.transfer_error_pct(strobes, low_negative, spans)[1] == pytest.approx(100 / 24)
 
 
+WARMUP = 48
+
+
 def sine_words(clocks, amplitude=8.5, noise=0.0, seed=3):
     strobes = np.arange(1, clocks + 1) * PERIOD
     random = np.random.default_rng(seed)
@@ -82,16 +85,94 @@ def sine_words(clocks, amplitude=8.5, noise=0.0, seed=3):
     return strobes, words.astype(int)
 
 
-def test_sinad_of_a_dithered_sine_is_high():
-    print("fitting a dithered sine after sinc3 decimation")
-    strobes, words = sine_words(function.WARMUP + 129)
-    clean = function.sinad_of_record(strobes, words, 128)
-    strobes, noisy = sine_words(function.WARMUP + 129, noise=3.0)
-    assert clean > 35
-    assert function.sinad_of_record(strobes, noisy, 128) < clean - 6
+def two_tone_words(clocks, ratio_db):
+    """A large sine and a third harmonic ratio_db below it, orthogonal over the record."""
+    strobes = np.arange(1, clocks + 1) * PERIOD
+    phase = 2 * np.pi * function.SIGNAL * (strobes - WARMUP * PERIOD)
+    amplitude = 4000.0
+    words = 30000 + amplitude * np.sin(phase) + amplitude * 10 ** (-ratio_db / 20) * np.cos(3 * phase)
+    return strobes, np.round(words).astype(int)
+
+
+def test_sinad_reads_a_known_distortion():
+    print("fitting sines with a harmonic 40 and 46 dB down")
+
+    # the sinc3 filter passes the harmonic a little less than the fundamental
+    def droop_db(frequency):
+        x = np.pi * frequency / function.CLOCK
+        return 60 * np.log10(abs(np.sin(function.RATIO * x) / (function.RATIO * np.sin(x))))
+
+    for ratio_db in (40.0, 46.0):
+        strobes, words = two_tone_words(WARMUP + 129, ratio_db)
+        expected = ratio_db + droop_db(function.SIGNAL) - droop_db(3 * function.SIGNAL)
+        assert function.sinad_of_record(strobes, words, 128, WARMUP) == pytest.approx(expected, abs=1.0)
+
+
+def test_sinad_falls_with_noise():
+    strobes, words = sine_words(WARMUP + 129)
+    clean = function.sinad_of_record(strobes, words, 128, WARMUP)
+    strobes, noisy = sine_words(WARMUP + 129, noise=3.0)
+    assert function.sinad_of_record(strobes, noisy, 128, WARMUP) < clean - 6
 
 
 def test_sinad_needs_the_whole_record():
     strobes, words = sine_words(100)
     with pytest.raises(ValueError):
-        function.sinad_of_record(strobes, words, 128)
+        function.sinad_of_record(strobes, words, 128, WARMUP)
+
+
+def test_regression_finds_the_cancelling_lag():
+    print("regressing made-up main counts on assistant counts")
+    random = np.random.default_rng(5)
+    aux = random.integers(2, 6, 200)
+    for lag in (1, 2):
+        main = 16 - 4 * np.concatenate([np.full(lag, 3), aux[:-lag]])
+        slopes = function.assistant_regression(main, aux)
+        expected = np.zeros(3)
+        expected[lag - 1] = -4
+        assert slopes == pytest.approx(expected, abs=1e-9)
+
+    # a main count that follows the assistant has the other sign
+    main = 16 + 2 * np.concatenate([[3], aux[:-1]])
+    assert function.assistant_regression(main, aux)[0] == pytest.approx(2.0)
+
+
+def test_regression_needs_a_moving_assistant():
+    with pytest.raises(ValueError):
+        function.assistant_regression(np.arange(100), np.full(100, 3))
+    with pytest.raises(ValueError):
+        function.assistant_regression(np.arange(10), np.arange(10))
+
+
+def test_parameters_from_the_deck(tmp_path):
+    path = tmp_path / "function_params.txt"
+    path.write_text("warmup_clocks = 48\nrecord_clocks = 128\n")
+    assert function.read_parameters(path) == [48, 128]
+    path.write_text("warmup_clocks = 48\n")
+    with pytest.raises(ValueError):
+        function.read_parameters(path)
+    path.write_text("warmup_clocks = many\nrecord_clocks = 128\n")
+    with pytest.raises(ValueError):
+        function.read_parameters(path)
+    with pytest.raises(FileNotFoundError):
+        function.read_parameters(tmp_path / "absent.txt")
+
+
+def test_main_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", ".")
+    with pytest.raises(KeyError):
+        function.main()
+
+
+def test_main_fails_on_a_short_bit_file(tmp_path, monkeypatch):
+    print("writing a bit file ten clocks short of the record")
+    (tmp_path / "function_params.txt").write_text("warmup_clocks = 48\nrecord_clocks = 128\n")
+    table = bit_table([15] * 167, [3] * 167)
+    names = ["time"] + function.MAIN_BITS + function.AUX_BITS
+    rows = np.column_stack([table[name] for name in names])
+    (tmp_path / "function_bits.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        function.main()
