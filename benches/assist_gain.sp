@@ -32,13 +32,13 @@ vhold hold 0 0
 xatt inp inn attp attn 0 attenuator
 xvtoi attp attn startp startn ib_v7 pd vdd 0 vtoi fingers=5
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 startp startn vtune vdd 0 ring7
-xs0 ph0 hold bit0 pd vdd 0 sampler
-xs1 ph1 hold bit1 pd vdd 0 sampler
-xs2 ph2 hold bit2 pd vdd 0 sampler
-xs3 ph3 hold bit3 pd vdd 0 sampler
-xs4 ph4 hold bit4 pd vdd 0 sampler
-xs5 ph5 hold bit5 pd vdd 0 sampler
-xs6 ph6 hold bit6 pd vdd 0 sampler
+xs0 ph0 hold bit0 gp0 gpb0 gn0 gnb0 pd vdd 0 sampler
+xs1 ph1 hold bit1 gp1 gpb1 gn1 gnb1 pd vdd 0 sampler
+xs2 ph2 hold bit2 gp2 gpb2 gn2 gnb2 pd vdd 0 sampler
+xs3 ph3 hold bit3 gp3 gpb3 gn3 gnb3 pd vdd 0 sampler
+xs4 ph4 hold bit4 gp4 gpb4 gn4 gnb4 pd vdd 0 sampler
+xs5 ph5 hold bit5 gp5 gpb5 gn5 gnb5 pd vdd 0 sampler
+xs6 ph6 hold bit6 gp6 gpb6 gn6 gnb6 pd vdd 0 sampler
 
 * start both rings with one edge and vtune at its preset
 .ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(ph4)=0 v(ph5)={vdd} v(ph6)=0

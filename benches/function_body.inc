@@ -11,6 +11,11 @@
 
 .include $ROOT/benches/pins.inc
 
+* solver
+* See the design note on the whole-modulator solver settings before changing
+* these. rshunt puts 1 TOhm from every node to ground.
+.option method=gear reltol=1e-3 trtol=20 klu rshunt=1e12
+
 * input, sine from the start
 * A sine that began with the record would step the input there, and the
 * decimated samples that straddle the step would not fit a sine.

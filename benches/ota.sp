@@ -54,64 +54,64 @@ cdan an 0 325f
 * balanced. The 59th is its 5.5 fF output capacitance.
 cdsp sump 0 5.5f
 cdsn sumn 0 5.5f
-xdh0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl0 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh1 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl1 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh2 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl2 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh3 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl3 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh4 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl4 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh5 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl5 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh6 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl6 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh7 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl7 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh8 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl8 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh9 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl9 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh10 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl10 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh11 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl11 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh12 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl12 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh13 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl13 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh14 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl14 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh15 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl15 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh16 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl16 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh17 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl17 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh18 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl18 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh19 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl19 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh20 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl20 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh21 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl21 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh22 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl22 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh23 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl23 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh24 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl24 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh25 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl25 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh26 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl26 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh27 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl27 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdh28 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
-xdl28 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh0 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl0 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh1 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl1 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh2 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl2 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh3 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl3 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh4 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl4 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh5 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl5 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh6 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl6 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh7 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl7 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh8 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl8 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh9 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl9 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh10 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl10 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh11 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl11 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh12 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl12 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh13 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl13 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh14 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl14 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh15 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl15 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh16 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl16 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh17 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl17 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh18 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl18 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh19 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl19 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh20 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl20 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh21 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl21 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh22 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl22 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh23 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl23 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh24 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl24 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh25 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl25 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh26 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl26 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh27 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl27 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdh28 vdd 0 vdd 0 sumn sump vbp1 vbn1 vdd 0 dac_unit
+xdl28 0 vdd 0 vdd sumn sump vbp1 vbn1 vdd 0 dac_unit
 
 .control
 set num_threads=1

@@ -73,67 +73,81 @@ rrn rnsrc brn 1k
 rsh shsrc bsh 1k
 rsl slsrc bsl 1k
 rtg tgsrc btg 1k
+bfpc fpcsrc 0 v={vdd}-v(fpsrc)
+bfnc fncsrc 0 v={vdd}-v(fnsrc)
+brpc rpcsrc 0 v={vdd}-v(rpsrc)
+brnc rncsrc 0 v={vdd}-v(rnsrc)
+bshc shcsrc 0 v={vdd}-v(shsrc)
+bslc slcsrc 0 v={vdd}-v(slsrc)
+btgc tgcsrc 0 v={vdd}-v(tgsrc)
+rfpc fpcsrc bfpc 1k
+rfnc fncsrc bfnc 1k
+rrpc rpcsrc brpc 1k
+rrnc rncsrc brnc 1k
+rshc shcsrc bshc 1k
+rslc slcsrc bslc 1k
+rtgc tgcsrc btgc 1k
 
 * summing-node units, 31 DAC1 and 28 DAC3, all on the DAC1 lines
-xfp0 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp1 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp2 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp3 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp4 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp5 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp6 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp7 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp8 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp9 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp10 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp11 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp12 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp13 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp14 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp15 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp16 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp17 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp18 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfp19 bfp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn0 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn1 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn2 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn3 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn4 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn5 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn6 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn7 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn8 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn9 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn10 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn11 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn12 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn13 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn14 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn15 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn16 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn17 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn18 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xfn19 bfn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrp0 brp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrp1 brp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrp2 brp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrp3 brp sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrn0 brn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrn1 brn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrn2 brn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xrn3 brn sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsh0 bsh sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsh1 bsh sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsh2 bsh sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsh3 bsh sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsh4 bsh sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsl0 bsl sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsl1 bsl sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsl2 bsl sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsl3 bsl sumn sump vbp1 vbn1 vdd 0 dac_unit
-xsl4 bsl sumn sump vbp1 vbn1 vdd 0 dac_unit
-xtg0 btg sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp0 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp1 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp2 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp3 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp4 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp5 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp6 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp7 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp8 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp9 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp10 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp11 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp12 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp13 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp14 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp15 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp16 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp17 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp18 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfp19 bfp bfpc bfp bfpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn0 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn1 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn2 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn3 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn4 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn5 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn6 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn7 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn8 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn9 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn10 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn11 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn12 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn13 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn14 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn15 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn16 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn17 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn18 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xfn19 bfn bfnc bfn bfnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrp0 brp brpc brp brpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrp1 brp brpc brp brpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrp2 brp brpc brp brpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrp3 brp brpc brp brpc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrn0 brn brnc brn brnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrn1 brn brnc brn brnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrn2 brn brnc brn brnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xrn3 brn brnc brn brnc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsh0 bsh bshc bsh bshc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsh1 bsh bshc bsh bshc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsh2 bsh bshc bsh bshc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsh3 bsh bshc bsh bshc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsh4 bsh bshc bsh bshc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsl0 bsl bslc bsl bslc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsl1 bsl bslc bsl bslc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsl2 bsl bslc bsl bslc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsl3 bsl bslc bsl bslc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xsl4 bsl bslc bsl bslc sumn sump vbp1 vbn1 vdd 0 dac_unit
+xtg0 btg btgc btg btgc sumn sump vbp1 vbn1 vdd 0 dac_unit
 
 .control
 set num_threads=1

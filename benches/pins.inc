@@ -1,4 +1,4 @@
-* Whole-modulator pins and solver
+* Whole-modulator pins
 * Every pin is driven through a source impedance. With pd tied straight to
 * its source the power and swing runs stopped at 5 ns with timestep too
 * small at the clock buffer.
@@ -12,12 +12,7 @@ rclk clksrc clk 50
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
-* pin and wire loads
-* Without a load on vref the solver stopped with timestep too small there,
-* although the node moves by less than 0.1 mV.
+* pin loads and decoupling
 cclk clk 0 20f
-cvref vref 0 200f
-cpd pd 0 20f
-
-* KLU and a looser tolerance for the whole modulator
-.option method=gear reltol=2e-3 trtol=20 klu
+cvref vref 0 10p
+cpd pd 0 1p

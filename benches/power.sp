@@ -12,6 +12,11 @@
 
 .include $ROOT/benches/pins.inc
 
+* solver
+* See the design note on the whole-modulator solver settings before changing
+* these.
+.option method=gear reltol=1e-3 trtol=20 klu
+
 * zero differential input
 vinp inpsrc 0 {vcm}
 vinn innsrc 0 {vcm}

@@ -15,8 +15,8 @@ Rpd pds pd 1k
 
 * clock buffer with 4 samplers and the clock gates of 48 more
 Xbuf clk clkbuf pd vddc 0 clock_buffer
-XCP vdds clkbuf vdds vdds sg13_lv_pmos w=192u l=0.13u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u $ scaled to give the clkbuf edge of 52 full samplers
-XCN 0 clkbuf 0 0 sg13_lv_nmos w=150u l=0.13u ng=48 ad=28.5p as=29.438p pd=168.24u ps=175.09u
+XCP vdds clkbuf vdds vdds sg13_lv_pmos w=242.8u l=0.13u ng=48 ad=46.13p as=47.59p pd=265.9u ps=276.8u $ scaled to give the clkbuf edge of 52 full samplers
+XCN 0 clkbuf 0 0 sg13_lv_nmos w=143.1u l=0.13u ng=48 ad=27.19p as=28.05p pd=156.7u ps=163.1u $ sized with XCP
 
 * ring phases with 300 ps edges through the stage output resistance
 * A toggles every two clocks, B follows a fixed pattern, C toggles every clock
@@ -35,40 +35,44 @@ Rphc phcs phc 1k
 Rphd phds phd 1k
 
 * samplers
-Xsa pha clkbuf bita pd vdds 0 sampler
-Xsb phb clkbuf bitb pd vdds 0 sampler
-Xsc phc clkbuf bitc pd vdds 0 sampler
-Xsd phd clkbuf bitd pd vdds 0 sampler
+Xsa pha clkbuf bita a_bitp a_bitpb a_bitn a_bitnb pd vdds 0 sampler
+Xsb phb clkbuf bitb b_bitp b_bitpb b_bitn b_bitnb pd vdds 0 sampler
+Xsc phc clkbuf bitc c_bitp c_bitpb c_bitn c_bitnb pd vdds 0 sampler
+Xsd phd clkbuf bitd d_bitp d_bitpb d_bitn d_bitnb pd vdds 0 sampler
+Cpa bita 0 4f $ pin wires
+Cpb bitb 0 4f
+Cpc bitc 0 4f
+Cpd bitd 0 4f
 
-* start every sampler from two low samples
-* The operating point alone fails at slow_cold and 1.32 V, because the output
-* stages of both flip-flops float while the clock is low.
-.ic v(xsa.q1n)={vdd} v(xsa.q2)=0 v(xsb.q1n)={vdd} v(xsb.q2)=0
-.ic v(xsc.q1n)={vdd} v(xsc.q2)=0 v(xsd.q1n)={vdd} v(xsd.q2)=0
+* eight DAC units on each sampler, on their own supply
+.subckt dac_eight p pb n nb outp outn vbp vbn vdd vss
+X1 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X2 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X3 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X4 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X5 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X6 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X7 p pb n nb outp outn vbp vbn vdd vss dac_unit
+X8 p pb n nb outp outn vbp vbn vdd vss dac_unit
+.ends dac_eight
+Xla a_bitp a_bitpb a_bitn a_bitnb loadp loadn vbp vbn vddl 0 dac_eight
+Xlb b_bitp b_bitpb b_bitn b_bitnb loadp loadn vbp vbn vddl 0 dac_eight
+Xlc c_bitp c_bitpb c_bitn c_bitnb loadp loadn vbp vbn vddl 0 dac_eight
+Xld d_bitp d_bitpb d_bitn d_bitnb loadp loadn vbp vbn vddl 0 dac_eight
 
-* eight DAC unit inputs on each bit, 2 fF each
-.subckt unit_load in vdd vss
-XP1 out in vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XN1 out in vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-.ends unit_load
-.subckt dac_inputs in vdd vss
-X1 in vdd vss unit_load
-X2 in vdd vss unit_load
-X3 in vdd vss unit_load
-X4 in vdd vss unit_load
-X5 in vdd vss unit_load
-X6 in vdd vss unit_load
-X7 in vdd vss unit_load
-X8 in vdd vss unit_load
-.ends dac_inputs
-Xla bita vddl 0 dac_inputs
-Xlb bitb vddl 0 dac_inputs
-Xlc bitc vddl 0 dac_inputs
-Xld bitd vddl 0 dac_inputs
+* unit bias lines and outputs at the input common mode
+Ibp vbp 0 4.17u
+XDP vbp vbp vddl vddl sg13_lv_pmos w=6u l=3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ unit source size
+Ibn vddl vbn 4.17u
+XDN vbn vbn 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit sink size
+Cbp vbp vddl 5p $ gates of the other units on the lines
+Cbn vbn 0 2.4p
+Vlp loadp 0 0.75
+Vln loadn 0 0.75
 
 .control
 set num_threads=1
-save clk clkbuf bita bitb bitc bitd pha phd vdds vdds#branch vddc#branch
+save clk clkbuf bita bitb bitc bitd a_bitp a_bitpb a_bitn a_bitnb c_bitp c_bitpb c_bitn c_bitnb pha phd vdds vdds#branch vddc#branch
 
 * run 22 clocks
 tran 50p 140n
@@ -164,11 +168,79 @@ if measured
   echo "bit_fall_ps = $&value"
 end
 
-* dip of a bit held high while both samples change
+* switch gate crossings, sampler A
+* Each pair must make before it breaks: the NMOS gates cross high and the
+* PMOS gates low. Delays run from clkbuf to the crossing of each pair.
+compose starts values 32e-9 38e-9 44e-9 50e-9
+let n_cross_low = v(vdds)[0]
+let p_cross_high = 0
+let n_delay = vector(4)
+let p_delay = vector(4)
+let missing = 0
+let k = 0
+while k lt 4
+  let from = starts[$&k]
+  let edge = -1
+  let nt = -1
+  let pt = -1
+  let nv = -1
+  let pv = -1
+  meas tran edge when v(clkbuf)=$&half td=$&from rise=1
+  meas tran nt when v(a_bitn)=v(a_bitnb) td=$&from cross=1
+  meas tran pt when v(a_bitp)=v(a_bitpb) td=$&from cross=1
+  meas tran nv find v(a_bitn) when v(a_bitn)=v(a_bitnb) td=$&from cross=1
+  meas tran pv find v(a_bitp) when v(a_bitp)=v(a_bitpb) td=$&from cross=1
+  if edge lt 0 or nt lt 0 or pt lt 0 or nv lt -0.5 or pv lt -0.5
+    let missing = missing + 1
+  else
+    let n_delay[k] = nt - edge
+    let p_delay[k] = pt - edge
+    if nv lt n_cross_low
+      let n_cross_low = nv
+    end
+    if pv gt p_cross_high
+      let p_cross_high = pv
+    end
+  end
+  let k = k + 1
+end
+if missing eq 0
+  echo "n_pair_cross_low_v = $&n_cross_low"
+  echo "p_pair_cross_high_v = $&p_cross_high"
+  let value = 0.5e12*(n_delay[0] + n_delay[2])
+  echo "clk_to_n_pair_rise_ps = $&value"
+  let value = 0.5e12*(n_delay[1] + n_delay[3])
+  echo "clk_to_n_pair_fall_ps = $&value"
+  let value = 0.5e12*(p_delay[0] + p_delay[2])
+  echo "clk_to_p_pair_rise_ps = $&value"
+  let value = 0.5e12*(p_delay[1] + p_delay[3])
+  echo "clk_to_p_pair_fall_ps = $&value"
+else
+  echo "switch gate crossings: $&missing edges did not measure"
+end
+
+* deepest excursion of a switch gate while the bit is held high
+* Sampler C holds a one from edge 2 on while both its samples change.
 let dip = -1
-meas tran dip min v(bitc) from=20n to=135n
-if dip gt 0
-  let value = 1000*(v(vdds)[0] - dip)
+let dipp = -1
+let bump = -1
+let bumpp = -1
+meas tran dip min v(c_bitn) from=20n to=135n
+meas tran dipp min v(c_bitp) from=20n to=135n
+meas tran bump max v(c_bitnb) from=20n to=135n
+meas tran bumpp max v(c_bitpb) from=20n to=135n
+if dip gt 0 and dipp gt 0 and bump gt -0.5 and bumpp gt -0.5
+  let excursion = v(vdds)[0] - dip
+  if v(vdds)[0] - dipp gt excursion
+    let excursion = v(vdds)[0] - dipp
+  end
+  if bump gt excursion
+    let excursion = bump
+  end
+  if bumpp gt excursion
+    let excursion = bumpp
+  end
+  let value = 1000*excursion
   echo "toggle_dip_mv = $&value"
 end
 

@@ -13,6 +13,11 @@
 
 .include $ROOT/benches/pins.inc
 
+* solver
+* See the design note on the whole-modulator solver settings before changing
+* these.
+.option method=gear reltol=1e-3 trtol=20 klu
+
 * input steps, each side moves a quarter volt
 vinp inpsrc 0 pwl(0 {vcm} {t1} {vcm} {t1 + edge} {vcm + step} {t2} {vcm + step} {t2 + edge} {vcm - step})
 vinn innsrc 0 pwl(0 {vcm} {t1} {vcm} {t1 + edge} {vcm - step} {t2} {vcm - step} {t2 + edge} {vcm + step})

@@ -27,8 +27,8 @@ vsp1 sp1 0 0.75
 vsn1 sn1 0 0.75
 vape ape 0 0.6
 vane ane 0 0.6
-xdac1 bit sp1 sn1 vbp1 vbn1 vdd 0 dac_unit m=59
-xdace bit ape ane vbpe vbne vdd 0 dac_unit m=59
+xdac1 bit vdd bit vdd sp1 sn1 vbp1 vbn1 vdd 0 dac_unit m=59
+xdace bit vdd bit vdd ape ane vbpe vbne vdd 0 dac_unit m=59
 
 * vtune start
 * The first run holds vtune at 0 V until release. The second leaves it at the

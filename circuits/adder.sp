@@ -5,9 +5,10 @@
 XRAP vintp ap vss rppd w=1u l=19.2u b=0  $ 5 kOhm
 XRAN vintn an vss rppd w=1u l=19.2u b=0  $ 5 kOhm
 
-* node-A capacitors
-XCAP ap vss cap_cmim w=20u l=20u  $ 0.6 pF, Ra CA near Ts/2
-XCAN an vss cap_cmim w=20u l=20u  $ 0.6 pF, Ra CA near Ts/2
+* node-A pole
+* No capacitor is placed. The drains of the 59 ELD and DAC2 units, about
+* 0.31 pF per side, already put the pole near 0.27 Ts, and the loop model
+* gives its best function record with the pole that short.
 
 * wire load estimate
 CWAP ap vss 15f

@@ -70,13 +70,14 @@ xmsp1 ssp1 nref vss vss sg13_lv_nmos w=40u l=2u ng=40 ad=7.6p as=8.2p pd=55.2u p
 xmspc1 vbp1 vnc ssp1 vss sg13_lv_nmos w=40u l=0.5u ng=40 ad=7.6p as=8.2p pd=55.2u ps=58.2u
 xmdp1 vbp1 vbp1 vdd vdd sg13_lv_pmos w=48u l=3u ng=8 ad=9.12p as=10.2p pd=57.52u ps=64.72u $ eight DAC unit sources
 
-* ELD gate lines, sixteen units of 0.94 uA
-* The same 59-unit load on a fifth of the current, so sixteen units.
-xmfe sfe vpm vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u $ 15 uA
-xmfce vbne vpc sfe vdd sg13_lv_pmos w=18u l=0.25u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u
+* ELD gate lines, sixteen units of 1.09 uA
+* The same 59-unit load on a quarter of the current, so sixteen units. The
+* unit current gives kd near 1.0 at the ring's 47 counts/V.
+xmfe sfe vpm vdd vdd sg13_lv_pmos w=21u l=0.5u ng=21 ad=3.99p as=4.29p pd=28.98u ps=30.78u $ 17.5 uA
+xmfce vbne vpc sfe vdd sg13_lv_pmos w=21u l=0.25u ng=21 ad=3.99p as=4.29p pd=28.98u ps=30.78u
 xmdne vbne vbne vss vss sg13_lv_nmos w=16u l=8u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u $ sixteen DAC unit sinks
-xmspe sspe nref vss vss sg13_lv_nmos w=18u l=2u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u $ 15 uA
-xmspce vbpe vnc sspe vss sg13_lv_nmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=26.64u
+xmspe sspe nref vss vss sg13_lv_nmos w=21u l=2u ng=21 ad=3.99p as=4.29p pd=28.98u ps=30.78u $ 17.5 uA
+xmspce vbpe vnc sspe vss sg13_lv_nmos w=21u l=0.5u ng=21 ad=3.99p as=4.29p pd=28.98u ps=30.78u
 xmdpe vbpe vbpe vdd vdd sg13_lv_pmos w=96u l=3u ng=16 ad=18.24p as=19.32p pd=115.04u ps=124.04u $ sixteen DAC unit sources
 
 * replica of the assistant quantizer
@@ -84,13 +85,13 @@ xmdpe vbpe vbpe vdd vdd sg13_lv_pmos w=96u l=3u ng=16 ad=18.24p as=19.32p pd=115
 * the replica amplifiers never start with dead inputs.
 xvrep vref vref rbp rbn ib_rep pd vdd vss vtoi fingers=5
 xrrep rph0 rph1 rph2 rph3 rph4 rph5 rph6 rbp rbn vtune vdd vss ring7
-xsrep0 rph0 clk rbit0 pd vdd vss sampler
-xsrep1 rph1 clk rbit1 pd vdd vss sampler
-xsrep2 rph2 clk rbit2 pd vdd vss sampler
-xsrep3 rph3 clk rbit3 pd vdd vss sampler
-xsrep4 rph4 clk rbit4 pd vdd vss sampler
-xsrep5 rph5 clk rbit5 pd vdd vss sampler
-xsrep6 rph6 clk rbit6 pd vdd vss sampler
+xsrep0 rph0 clk rbit0 rgp0 rgpb0 rgn0 rgnb0 pd vdd vss sampler
+xsrep1 rph1 clk rbit1 rgp1 rgpb1 rgn1 rgnb1 pd vdd vss sampler
+xsrep2 rph2 clk rbit2 rgp2 rgpb2 rgn2 rgnb2 pd vdd vss sampler
+xsrep3 rph3 clk rbit3 rgp3 rgpb3 rgn3 rgnb3 pd vdd vss sampler
+xsrep4 rph4 clk rbit4 rgp4 rgpb4 rgn4 rgnb4 pd vdd vss sampler
+xsrep5 rph5 clk rbit5 rgp5 rgpb5 rgn5 rgnb5 pd vdd vss sampler
+xsrep6 rph6 clk rbit6 rgp6 rgpb6 rgn6 rgnb6 pd vdd vss sampler
 
 * charge pump, one 5 uA unit per replica bit against 3.5 units
 * A high bit sinks its unit from vpump, which lowers vtune and adds varactor

@@ -81,8 +81,8 @@ Second review
    * - S2
      - A bit that stays high for two clocks makes both flip-flops toggle, and the XOR can glitch. Only codes above mid-scale do this, so the charge error is half-wave rectified and gives a second harmonic near -63 dB.
      - high
-     - The ``glitch`` bench measures the charge of the real sampler and DAC unit for each bit pair. The held-1 dip is negligible, but the DAC current fell 27 to 46 ps later than it rose, which gave -50 dBc. The sampler was redrawn with equal rise and fall delays (-55 dBc at slow_cold, -70 dBc at typ). The unit itself still adds 13 to 19 ps, so the case stays open, and the model must apply the four pair errors.
-     - ``glitch`` bench, project row ``dac_pair_hd2`` (pending); the model part is pending.
+     - The ``glitch`` bench measures the charge of the real sampler and DAC unit for each bit pair. The sampler now decides each phase once and drives separate complementary gate pairs for the PMOS and the NMOS switches of its units, each pair making before it breaks, and the unit has no inverter of its own. The estimate is -91.9, -88.0 and -90.1 dBc at typ, slow_cold and fast_hot. The model must still apply the four pair errors.
+     - ``glitch`` bench, project row ``dac_pair_hd2``; the model part is pending.
    * - S3
      - With the clock stopped, a pulse on pd is never sampled by logic that clears on a clock edge, so data_valid stays high through power-down and wake-up.
      - medium
@@ -93,3 +93,58 @@ Second review
      - high
      - The case holds. A plain PMOS common-source stage was also tried and fails at one corner or the other, because its Vsg moves more than the stack allows. The ota uses an NMOS follower into a PMOS common-source stage, which places the first-stage output where the stack needs it at both corners.
      - ``ota`` bench ``saturation_margin_mv``: 66 mV at slow_cold and 56 mV at fast_hot.
+
+Review of the first landed circuits
+-----------------------------------
+
+The first landed circuits were reviewed by reading every netlist and by simulating them. The rows below are the findings that the circuits and benches answer so far. Every other finding of that review (count range and clamps, wake-up from short power-down pulses, the frequency-lock margin, the attenuator gain, the OTA flicker and bias, the V-to-I amplifier margins, the loops operating point) stays open and is listed in ``signoff/pending`` under ``review_repairs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The function record read 47.3 dB against 50, and node A rang with a pole near radius 0.93, because the loop lagged about 1.5 clocks more than planned.
+     - high
+     - The V-to-I lag near count 3.5 fell from 1.2 to 1.8 Ts to about 0.1 Ts, the node-A capacitor was removed (pole about 0.27 Ts from the DAC drains), and kd was raised to about 1.0 at the ring's gain, as the loop model solves.
+     - ``scripts/loop_coefficients.py`` fitted to ``unit_flip``, which prints the node-A response over four clocks in the model's quantity; ``function`` at typ (row ``function_typical``), which also prints the regression of d1 on earlier d2, is pending because every whole-modulator run stops with timestep too small.
+   * - L2
+     - The NTF poles were taken from a polynomial whose leading coefficient was 2, so the printed radii were too small.
+     - high
+     - The poles come from the loop's own state equations over one clock.
+     - ``tests/test_loop_coefficients.py`` places the poles of a loop without direct path at radius 0.707, where the old polynomial gave 0.5.
+   * - L5
+     - With pd tied straight to its source the power and swing runs stopped at 5 ns.
+     - high
+     - Every whole-modulator pin, pd included, is driven through a source resistance, with pin loads (``benches/pins.inc``).
+     - ``power`` and ``swing`` at typ now pass 5 ns, but stop later with timestep too small (design note on the whole-modulator solver settings), so both rows are pending.
+   * - L6, L16
+     - The DAC unit made its own complement, so one switch pair overlapped and the other broke on every edge, and one gate crossing cannot serve both pairs at slow_cold.
+     - high
+     - Separate gate pairs from the sampler, as in S2.
+     - ``glitch`` at every corner (row ``dac_pair_hd2``).
+   * - L9
+     - The function measurement accepted a record cut short and fell back to 1.2 V when the supply was not given.
+     - medium
+     - The deck writes its record lengths for the measurement, which fails on a short record, a missing file or a missing environment variable.
+     - ``tests/test_function.py``
+   * - L13
+     - 34 CPU minutes per simulated microsecond.
+     - medium
+     - Whole-modulator decks use method=gear reltol=2e-3 trtol=20 with KLU and a largest step of Ts/16.
+     - recorded CPU time in the design note on simulation speed.
+   * - L17
+     - The V-to-I lag grows at low count, where the unassisted run sits.
+     - high
+     - Each pass device carries a fixed bleed that the output lines give back, and the output lines are diode banks driven in parallel.
+     - ``vtoi_lag`` prints the lag at counts 3.5, 15.5 and 27.5.
+   * - L24
+     - The clock-to-DAC budget of 0.1 Ts.
+     - medium
+     - td, from the sampling clock at the sampler to the DAC current, is 0.43 ns at typ (0.07 Ts) before and after the gate-pair change. The 1.1 ns of the review is not what this definition gives for either design.
+     - ``glitch`` prints ``td_ns`` at every corner.

@@ -66,19 +66,19 @@ def sinad_of_record(strobes, words, record, warmup, ratio=RATIO, signal=SIGNAL):
     return sine.sinad_db(sine.fit_sine(times[keep], decimated[keep].astype(float), signal))
 
 
-def read_parameters(path, names=("warmup_clocks", "record_clocks")):
-    """Whole numbers that the deck writes as name = value lines."""
+def read_parameters(path, names=("warmup_clocks", "record_clocks"), number=int):
+    """Numbers that the deck writes as name = value lines, whole numbers unless number says otherwise."""
     values = {}
-    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+    for line_number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
         if not line.strip():
             continue
         name, equals, value = line.partition("=")
         try:
-            values[name.strip()] = int(float(value))
+            values[name.strip()] = number(float(value))
         except ValueError:
-            raise ValueError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+            raise ValueError(f"{path}:{line_number}: cannot read {line.strip()!r}") from None
         if not equals:
-            raise ValueError(f"{path}:{number}: no = in {line.strip()!r}")
+            raise ValueError(f"{path}:{line_number}: no = in {line.strip()!r}")
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")

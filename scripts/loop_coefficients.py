@@ -2,6 +2,7 @@
 # Loop coefficients of the modulator
 import argparse
 import dataclasses
+import functools
 import sys
 
 import numpy as np
@@ -78,6 +79,11 @@ def continuous_system(loop):
 
 def step_matrices(loop, length):
     """Exact state and input matrices over a step of constant inputs."""
+    return _step_matrices(loop, round(float(length), 12))
+
+
+@functools.lru_cache(maxsize=4096)
+def _step_matrices(loop, length):
     a, b = continuous_system(loop)
     augmented = np.zeros((7, 7))
     augmented[:5, :5] = a
@@ -212,21 +218,58 @@ def swing_ratio(loop):
 def flip_response(loop, path, clocks=4, steps=64):
     """Node-A drop at the end of each clock after one unit flipped for one clock, in counts.
 
-    path is "dac1" (integrator path) or "eld" (direct path). Time starts when
-    the DAC current changes, as in the unit-flip testbench.
+    path is "dac1" (integrator path) or "eld" (direct path). Time starts at the
+    clock edge that samples the flipped bit, so the DAC current changes at
+    delay, as in the unit-flip testbench.
     """
-    grid = np.linspace(0, clocks, clocks * steps + 1)
-    phi, gamma = step_matrices(dataclasses.replace(loop, k_d=loop.k_d if path == "eld" else 0.0,
-                                                   k_int=loop.k_int if path == "dac1" else 0.0),
-                               1 / steps)
+    single = dataclasses.replace(loop, k_d=loop.k_d if path == "eld" else 0.0,
+                                 k_int=loop.k_int if path == "dac1" else 0.0)
+    grid = np.unique(np.round(np.concatenate([np.linspace(0, clocks, clocks * steps + 1),
+                                               [loop.delay, 1 + loop.delay]]), 12))
     state = np.zeros(5)
     ends = []
-    for index, begin in enumerate(grid[:-1]):
-        code = 1.0 if begin < 1 else 0.0
+    for begin, end in zip(grid[:-1], grid[1:]):
+        phi, gamma = step_matrices(single, end - begin)
+        code = 1.0 if loop.delay <= begin < 1 + loop.delay else 0.0
         state = phi @ state + gamma @ [0.0, code]
-        if (index + 1) % steps == 0:
+        if abs(end - round(end)) < 1e-9:
             ends.append(-state[2])
     return np.array(ends)
+
+
+def fit_flips(dac1_counts, eld_counts, delay):
+    """k_int, tau_o, k_d and tau_a that reproduce the measured unit-flip responses, in counts.
+
+    The ELD response sets k_d and the node-A pole, then the DAC1 response sets
+    k_int and the OTA lag with that pole.
+    """
+    dac1_counts, eld_counts = np.asarray(dac1_counts, float), np.asarray(eld_counts, float)
+    if dac1_counts.shape != (4,) or eld_counts.shape != (4,):
+        raise ValueError("four clocks of each response are needed")
+    if not (np.all(np.isfinite(dac1_counts)) and np.all(np.isfinite(eld_counts))):
+        raise ValueError("the responses hold a value that is not a number")
+    base = Loop(delay=delay, tau_v=0.0)
+
+    # node-A pole and kd, least squares on a grid
+    best = None
+    for tau_a in np.arange(0.05, 3.0, 0.01):
+        shape = flip_response(dataclasses.replace(base, k_d=1.0, tau_a=tau_a), "eld")
+        k_d = float(shape @ eld_counts / (shape @ shape))
+        error = float(np.sum((k_d * shape - eld_counts) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau_a, k_d)
+    _, tau_a, k_d = best
+
+    # OTA lag and k_int with that pole
+    best = None
+    for tau_o in np.arange(0.0, 1.0, 0.005):
+        shape = flip_response(dataclasses.replace(base, k_int=1.0, tau_a=tau_a, tau_o=tau_o), "dac1")
+        k_int = float(shape @ dac1_counts / (shape @ shape))
+        error = float(np.sum((k_int * shape - dac1_counts) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau_o, k_int)
+    _, tau_o, k_int = best
+    return {"k_int": k_int, "tau_o": float(tau_o), "k_d": k_d, "tau_a": float(tau_a)}
 
 
 def solve_kd(loop, lower=0.3, upper=1.5, points=121):
@@ -273,6 +316,8 @@ def main(argv=None):
     parser.add_argument("--ra", type=float, default=5e3, help="adder resistor per side, ohm")
     parser.add_argument("--rin", type=float, default=2.5e3, help="input resistor per side, ohm")
     parser.add_argument("--drains", type=float, default=0.31e-12, help="DAC drain capacitance on node A per side, F")
+    parser.add_argument("--flips", type=float, nargs=8, metavar="MV",
+                        help="unit_flip responses, dac1 then eld over four clocks, mV; sets k_int, tau_o, kd and tau_a")
     parser.add_argument("--phases", type=int, default=12, help="sine phases of the function record")
     parser.add_argument("--quick", action="store_true", help="sizes, poles and unit flips only")
     parser.add_argument("--scan", type=float, nargs="*", help="node-A poles to weigh, Ts")
@@ -287,10 +332,21 @@ def main(argv=None):
     cint = 4 * dac1_unit * ts * args.kc
     loop = Loop(delay=args.td, tau_a=args.tau_a, tau_v=args.tau_v, tau_o=args.tau_o,
                 curvature=tuple(args.curvature))
-    print(f"loop: td {args.td:.3f}, node-A pole {args.tau_a:.3f}, V-to-I {args.tau_v:.3f}, OTA {args.tau_o:.3f} Ts")
-    k_d = solve_kd(loop)[0] if args.kd is None else args.kd
-    loop = dataclasses.replace(loop, k_d=k_d)
-    ca = args.tau_a * ts / args.ra - args.drains
+
+    # measured unit flips, in counts at the ring's gain
+    if args.flips:
+        fitted = fit_flips(np.array(args.flips[:4]) * args.kc / 1e3, np.array(args.flips[4:]) * args.kc / 1e3, args.td)
+        loop = dataclasses.replace(loop, **fitted)
+        print("fitted to the unit flips: " + ", ".join(f"{name} {value:.3f}" for name, value in fitted.items()))
+    print(f"loop: td {loop.delay:.3f}, node-A pole {loop.tau_a:.3f}, V-to-I {loop.tau_v:.3f}, OTA {loop.tau_o:.3f} Ts, "
+          f"k_int {loop.k_int:.3f}")
+    if args.kd is not None:
+        loop = dataclasses.replace(loop, k_d=args.kd)
+    elif not args.flips:
+        loop = dataclasses.replace(loop, k_d=solve_kd(loop)[0])
+    k_d = loop.k_d
+    print(f"kd_solved = {solve_kd(loop)[0]:.3f}")
+    ca = loop.tau_a * ts / args.ra - args.drains
     print(f"dac1_unit_ua = {dac1_unit * 1e6:.3f}")
     print(f"cint_pf = {cint * 1e12:.3f}")
     print(f"kd = {k_d:.3f}")
@@ -310,7 +366,7 @@ def main(argv=None):
         return 0 if max(radii.values()) < 1 else 1
 
     # function record and swing
-    points = args.scan if args.scan else [args.tau_a]
+    points = args.scan if args.scan else [loop.tau_a]
     met = False
     for tau_a in points:
         candidate = dataclasses.replace(loop, tau_a=tau_a)

@@ -18,13 +18,44 @@ SUM_WIRE = "20f"
 NODE_A_WIRE = "15f"
 
 
+# switch gate lines of each bit, in sampler and dac_unit port order
+GATE_LINES = ["dp", "dpb", "dn", "dnb"]
+
+# DAC paths of each quantizer: instance prefix, outputs and bias lines, units per bit
+PATHS = {
+    "quantizer_main": [("xdac1", "sumn sump vbp1 vbn1", 1), ("xeld", "an ap vbpe vbne", 1)],
+    "quantizer_aux": [("xdac3", "sumn sump vbp1 vbn1", WEIGHT), ("xdac2", "an ap vbpe vbne", WEIGHT)],
+}
+PATH_TITLES = {"xdac1": "DAC1 into the summing nodes", "xeld": "ELD into node A",
+               "xdac3": "DAC3 into the summing nodes", "xdac2": "DAC2 into node A"}
+LOOP_PORTS = "sumn sump an ap vbp1 vbn1 vbpe vbne"
+
+
 def bus(name, width):
     return " ".join(f"{name}{index}" for index in range(width))
 
 
+def gate_nets(index):
+    return " ".join(f"{line}{index}" for line in GATE_LINES)
+
+
+def wrapped(line, width=100):
+    """Break a long card into continuation lines."""
+    cards = []
+    for word in line.split():
+        if cards and len(cards[-1]) + len(word) < width:
+            cards[-1] += " " + word
+        else:
+            cards.append(word if not cards else "+ " + word)
+    return "\n".join(cards)
+
+
 def quantizer(name, ring, cells, inputs):
+    # Place the DAC units here with their samplers, so the four gate lines of each
+    # bit stay inside. With the gate lines as ports the quantizer had 163, and
+    # ngspice 45 then cut its vdd port loose from the supply (above about 100).
     lines = [f"* {name.replace('_', ' ').capitalize()}", STAMP,
-             f".subckt {name} {inputs} clk pd {bus('d', cells)} ibias vtune vdd vss"]
+             wrapped(f".subckt {name} {inputs} clk pd {bus('d', cells)} {LOOP_PORTS} ibias vtune vdd vss")]
     if name == "quantizer_aux":
         lines += ["", "* attenuator", "xatt inp inn attp attn vss attenuator"]
         drive = "attp attn"
@@ -36,9 +67,19 @@ def quantizer(name, ring, cells, inputs):
               f"xvtoi {drive} startp startn ibias pd vdd vss vtoi{size}",
               f"xring {bus('ph', cells)} startp startn vtune vdd vss {ring}",
               "", "* samplers"]
-    lines += [f"xs{index} ph{index} clk d{index} pd vdd vss sampler" for index in range(cells)]
+    lines += [f"xs{index} ph{index} clk d{index} {gate_nets(index)} pd vdd vss sampler"
+              for index in range(cells)]
     lines += ["", "* bit wires"]
     lines += [f"cw{index} d{index} vss {BIT_WIRE}" for index in range(cells)]
+
+    # a high bit lowers node A on every path
+    for prefix, outputs, units in PATHS[name]:
+        lines += ["", f"* {PATH_TITLES[prefix]}"]
+        if units == 1:
+            lines += [f"{prefix}_{k} {gate_nets(k)} {outputs} vdd vss dac_unit" for k in range(cells)]
+        else:
+            lines += [f"{prefix}_{k}_{j} {gate_nets(k)} {outputs} vdd vss dac_unit"
+                      for k in range(cells) for j in range(units)]
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -48,7 +89,7 @@ def modulator(name, assisted):
     ports = f"vinp vinn vref clk pd {bus('d1_', MAIN_CELLS)}"
     if assisted:
         ports += f" {bus('d2_', AUX_CELLS)}"
-    lines = [f"* {title}", STAMP, f".subckt {name} {ports} vdd vss", "",
+    lines = [f"* {title}", STAMP, wrapped(f".subckt {name} {ports} vdd vss"), "",
              "* clock and bias",
              "xclk clk clkb pd vdd vss clock_buffer",
              "xbias vref clkb pd ib_ota ib_v31 ib_v7 vbp1 vbn1 vbpe vbne vcmref vtune vdd vss bias",
@@ -58,24 +99,13 @@ def modulator(name, assisted):
              "xadd vintp vintn ap an vss adder",
              f"cwsp sump vss {SUM_WIRE}", f"cwsn sumn vss {SUM_WIRE}",
              f"cwap ap vss {NODE_A_WIRE}", f"cwan an vss {NODE_A_WIRE}",
-             "", "* main quantizer",
-             f"xqm ap an clkb pd {bus('d1_', MAIN_CELLS)} ib_v31 vtune vdd vss quantizer_main"]
+             "", "* main quantizer with DAC1 and ELD",
+             wrapped(f"xqm ap an clkb pd {bus('d1_', MAIN_CELLS)} {LOOP_PORTS} "
+                     "ib_v31 vtune vdd vss quantizer_main")]
     if assisted:
-        lines += ["", "* assistant quantizer",
-                  f"xqa vinp vinn clkb pd {bus('d2_', AUX_CELLS)} ib_v7 vtune vdd vss quantizer_aux"]
-
-    # a high bit lowers node A on every path
-    lines += ["", "* DAC1 into the summing nodes"]
-    lines += [f"xdac1_{k} d1_{k} sumn sump vbp1 vbn1 vdd vss dac_unit" for k in range(MAIN_CELLS)]
-    lines += ["", "* ELD into node A"]
-    lines += [f"xeld_{k} d1_{k} an ap vbpe vbne vdd vss dac_unit" for k in range(MAIN_CELLS)]
-    if assisted:
-        lines += ["", "* DAC3 into the summing nodes"]
-        lines += [f"xdac3_{k}_{j} d2_{k} sumn sump vbp1 vbn1 vdd vss dac_unit"
-                  for k in range(AUX_CELLS) for j in range(WEIGHT)]
-        lines += ["", "* DAC2 into node A"]
-        lines += [f"xdac2_{k}_{j} d2_{k} an ap vbpe vbne vdd vss dac_unit"
-                  for k in range(AUX_CELLS) for j in range(WEIGHT)]
+        lines += ["", "* assistant quantizer with DAC3 and DAC2",
+                  wrapped(f"xqa vinp vinn clkb pd {bus('d2_', AUX_CELLS)} {LOOP_PORTS} "
+                          "ib_v7 vtune vdd vss quantizer_aux")]
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 

@@ -40,6 +40,9 @@ def test_dac1_flip_ramps_one_count():
 
 def test_eld_flip_steps_by_kd_through_the_pole():
     assert loop.flip_response(IDEAL, "eld") == pytest.approx([0.5, 0, 0, 0], abs=2e-3)
+    late = dataclasses.replace(IDEAL, delay=0.25)
+    assert loop.flip_response(late, "eld") == pytest.approx([0.5, 0, 0, 0], abs=2e-3)
+    assert loop.flip_response(late, "dac1") == pytest.approx([0.75, 1, 1, 1], abs=5e-3)
     slow = dataclasses.replace(IDEAL, tau_a=1.0)
     expected = 0.5 * (1 - np.exp(-1.0))
     assert loop.flip_response(slow, "eld")[0] == pytest.approx(expected, abs=2e-3)
@@ -88,3 +91,20 @@ def test_delay_beyond_a_clock_fails():
 def test_garbled_argument_fails():
     with pytest.raises(SystemExit):
         loop.main(["--td", "fast"])
+
+
+def test_fit_recovers_a_known_loop():
+    print("fitting unit flips made by a known loop")
+    known = loop.Loop(delay=0.07, k_int=1.2, tau_o=0.3, k_d=1.05, tau_a=0.25, tau_v=0.0)
+    fitted = loop.fit_flips(loop.flip_response(known, "dac1"), loop.flip_response(known, "eld"), 0.07)
+    assert fitted["k_d"] == pytest.approx(1.05, abs=0.02)
+    assert fitted["tau_a"] == pytest.approx(0.25, abs=0.02)
+    assert fitted["k_int"] == pytest.approx(1.2, abs=0.03)
+    assert fitted["tau_o"] == pytest.approx(0.3, abs=0.03)
+
+
+def test_fit_needs_four_numbers_each():
+    with pytest.raises(ValueError):
+        loop.fit_flips([1, 1, 1], [0.5, 0, 0, 0], 0.07)
+    with pytest.raises(ValueError):
+        loop.fit_flips([1, 1, np.nan, 1], [0.5, 0, 0, 0], 0.07)

@@ -34,3 +34,33 @@ These figures were printed by the script (24 sine phases, kd solved for the smal
 The lag from node A to the ring current matters most. Cutting it from 0.7 to 0.15 Ts gains about 4 dB at the nominal coefficient and takes the loop away from instability at 1.2 of it. A shorter node-A pole helps the function record a little.
 
 The swing ratios here are taken 16 clocks after each step, over 64 clocks. They are well under the ratios that the swing testbench reads, because that testbench takes its peak 6 clocks after each step, while the loop still rings. The swing measurement must judge the settling from the codes before the two can be compared.
+
+## The loop as built
+
+You can fit the model to the unit_flip testbench with `--flips`, which takes its eight figures in mV and the ring's gain with `--kc`. The ELD response sets kd and the node-A pole, and the DAC1 response then sets k_int and the OTA lag. The unit_flip testbench drives one DAC1 and one ELD unit from real samplers on the buffered clock, with the bias block's own lines, so its time origin is the sampling clock edge and td is part of the response.
+
+With the V-to-I of the design note "V-to-I lag", no node-A capacitor and the ELD unit at 1.09 uA, unit_flip at typ printed 9.91, 24.96, 25.14 and 25.13 mV for DAC1 and 22.15, 0.46, -0.02 and -0.02 mV for ELD. With Kc = 46.9 counts/V (vtoi_lag at typ), td = 0.07 Ts (glitch at typ) and a V-to-I lag of 0.1 Ts, the script fits these figures.
+
+| Quantity | Fitted | Note |
+|---|---|---|
+| k_int | 1.20 | 25 mV a flip at 46.9 counts/V |
+| OTA lag | 0.35 Ts | the first-order lag reaches the DAC1 response's second clock 1 mV low |
+| kd | 1.06 | the script's own solution for this loop is 1.07 |
+| node-A pole | 0.24 Ts | DAC drains and wire only |
+| largest NTF pole radius | 0.62 / 0.65 / 0.74 at 0.8 / 1.0 / 1.2 of k_int | |
+| median SINAD | 61.4 / 61.2 / 57.5 dB at 0.8 / 1.0 / 1.2 (24 phases) | 58.9 dB at the phase of the function testbench |
+| swing ratio, 16 clocks after each step | 0.27 at g = 1, 0.42 at g = 0.97, 0.45 at g = 1.03 | over the 0.26 target |
+
+Without the node-A capacitor the function record gains about 4 dB in the model, but the swing ratio misses its target once the assistant gain is off by 3%. The same loop with the first V-to-I (lag about 0.62 Ts at count 15.5) and the first node-A capacitor gave 52.6 dB in the model, where the transistors read 47.3 dB. The node-A pole and the assistant gain are therefore the two levers left for the swing row, and the next loop change is to hold g within 3% (attenuator) and then to choose the node-A pole again with the measured swing.
+
+## Node-A pole with the fitted loop
+
+With the fitted k_int, OTA lag and td above, and kd solved again for each pole, the script (`--scan 0.24 0.8 1.3`, 12 sine phases) printed these figures. The swing ratio is the worst over g from 0.97 to 1.03 and both polarities.
+
+| Node-A pole (Ts) | kd | Median SINAD at 0.8 / 1.0 / 1.2 of k_int | Swing ratio at 0.95 / 1.0 / 1.05 / 1.2 of k_int |
+|---|---|---|---|
+| 0.24 | 1.07 | 59.6 / 60.6 / 59.6 dB | 0.43 / 0.45 / 0.45 / 0.53 |
+| 0.8 | 1.36 | 56.3 / 54.5 / 52.0 dB | 0.42 / 0.45 / 0.49 / 0.51 |
+| 1.3 | 1.50 | 54.9 / 53.5 / 50.7 dB | 0.33 / 0.36 / 0.41 / 0.60 |
+
+No pole meets the 0.26 ratio while the integrator path lags by 0.35 Ts. A slower node A lowers the ratio only near the nominal coefficient, and it costs up to 9 dB of the function record. The solved kd rises to 1.5, not the 0.7 of the plan's table, because that table assumed an OTA lag of 0.07 Ts. The next loop change is therefore the OTA's loaded bandwidth (design note "OTA speed"), and only then the node-A pole, which stays at the DAC drains until then.

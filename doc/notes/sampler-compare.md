@@ -1,5 +1,7 @@
 # Sampler compare stage
 
+The compare stage below belongs to the 29-transistor sampler. The present sampler compares the phase with the previous sample before the clock edge, as the note on DAC switch gate pairs describes.
+
 The compare stage of the lean sampler turns the two samples into `diff` = q1 xor q2. It must reach both rails in every sample state and must not glitch while a bit stays high, when both samples change on the same clock edge. The design is described in the note on the lean sampler. The versions below failed on the way, all measured with the sampler check testbench at typ.
 
 ## PMOS pass compare

@@ -1,5 +1,7 @@
 # Lean sampler
 
+This note describes the 29-transistor sampler, which the sense-amplifier sampler of the note on DAC switch gate pairs has replaced. Its figures are kept for comparison.
+
 The sampler has 29 transistors, down from 39, because device evaluation dominates the run time of the whole modulator and its 45 samplers hold most of the devices. Its function and ports are unchanged: `sampler ph clk bit pd vdd vss`, with bit = q(n) xor q(n-1) of two flip-flops in series on the rising clock edge, bit held low while pd is high.
 
 ## Design

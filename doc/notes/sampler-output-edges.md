@@ -1,5 +1,7 @@
 # Sampler output edges
 
+This note covers the output stage of the 29-transistor sampler. The present sampler drives the DAC switch gates itself, and its edges are given in the note on DAC switch gate pairs.
+
 ## What failed
 
 With the XNOR of the two samples driving a 4 um output NOR directly, the bit edges into eight DAC unit inputs and 10 fF of wire were 173 ps rising and 143 ps falling (10 to 90%, typ). Widening the NOR to 7 um only brought them to 132 ps and 111 ps.

@@ -27,3 +27,15 @@ The slave pull-ups run from the gated supply, the header is 6 um at 0.3 um, the 
 | fast_hot | 54.5 | 2.45 | 509 |
 
 The clock level makes no difference, because the clock buffer holds clkbuf low in power-down. The bit stays below 0.01 mV. At fast_hot the samplers and the clock buffer together draw 3.0 uA, under a third of the specification's power-down limit of 10 uA. If the other blocks leave too little room, you can lengthen the output PMOS further, which slows the bit rise and moves the fall-minus-rise delay, so the compare sizes must then be balanced again.
+
+## Sense-amplifier sampler
+
+The sampler that drives the DAC switch gates keeps the header for its phase inverters only. In power-down two pull-downs hold both comparator inputs low, XM35 holds the latch at the code of zero, and every gate line sits at a rail. Its first version drew 84.7 nA per sampler at fast_hot. The largest paths were the PMOS of the phase-memory output stage (0.5 um at 0.13 um, 10 nA), an off transmission gate of the phase-memory mux between bitb and bit (7 nA), the stacked NAND pull-down of bitnb (9 nA) and the NAND and inverter devices on the low gate lines (7 nA to 9 nA each). Longer PMOS on the low lines and in the phase memory, narrower NAND stacks and PMOS-gate pull-downs, and minimum NMOS in the mux (a longer NMOS leaks more in this kit) brought it to the figures below, from the sampler check testbench with eight DAC units on each sampler.
+
+| Corner | per sampler (nA) | 45 samplers (uA) | clock buffer (nA) |
+|---|---|---|---|
+| typ | 1.5 | 0.07 | 2.3 |
+| slow_cold | 0.18 | 0.01 | 0.09 |
+| fast_hot | 63.1 | 2.84 | 504 |
+
+The per-sampler figure includes the junction leakage of the lumped clock gates, which sit on the sampler supply and were made larger for this sampler. Against the 29-transistor sampler the 45 samplers draw about 0.39 uA more at fast_hot. The DAC unit lost its inverter, and an operating point of one unit in power-down at fast_hot (outputs at 0.6 V) gives 2.1 nA against 4.2 nA before, 0.25 uA less over 118 units. The macro should therefore draw about 0.14 uA more than the 9.68 uA of the last powerdown run, which has not been repeated with this sampler.

@@ -35,3 +35,7 @@ None of these fits the plan's 12 CPU minutes per run. The swing and power window
 The whole-modulator decks set `.option method=gear reltol=1e-3 klu`, which overrides the configuration's tighter default for those decks only, because KLU breaks `.noise` and the block benches keep reltol=1e-4.
 
 The operating point of the whole modulator does not converge (gmin and source stepping both fail, and ngspice falls back to a slow transient operating point), so every whole-modulator run starts with `uic` from `benches/start.inc`, which kicks both rings and presets the integrator, summing nodes, node A and vtune.
+
+## With the gate-pair sampler
+
+The sampler that drives separate gate pairs has 59 transistors instead of 29, so the whole modulator gained about 1,100 transistors. With `.option method=gear reltol=2e-3 trtol=20 klu` and a largest step of Ts/16, the power testbench at typ (132 clocks, 0.825 us) took about 51 CPU minutes on a machine with six other ngspice runs, about 60 CPU minutes per simulated microsecond including about one minute of parsing and operating point. That tolerance stopped most runs with timestep too small (design note "Whole-modulator solver settings"), so the decks now use reltol=1e-3 (benches/pins.inc), which costs more.
