@@ -111,7 +111,7 @@ The first landed circuits were reviewed by reading every netlist and by simulati
    * - L1
      - The function record read 47.3 dB against 50, and node A rang with a pole near radius 0.93, because the loop lagged about 1.5 clocks more than planned.
      - high
-     - The V-to-I lag near count 3.5 fell from 1.2 to 1.8 Ts to about 0.1 Ts, the node-A capacitor was removed (pole about 0.27 Ts from the DAC drains), and kd was raised to about 1.0 at the ring's gain, as the loop model solves.
+     - The V-to-I lag near count 3.5 fell from 1.2 to 1.8 Ts to about 0.1 Ts, the node-A capacitor was removed (pole about 0.24 Ts from the DAC drains), and kd was raised to about 1.0 at the ring's gain, as the loop model solves.
      - ``scripts/loop_coefficients.py`` fitted to ``unit_flip``, which prints the node-A response over four clocks in the model's quantity; ``function`` at typ (row ``function_typical``), which also prints the regression of d1 on earlier d2, is pending because every whole-modulator run stops with timestep too small.
    * - L2
      - The NTF poles were taken from a polynomial whose leading coefficient was 2, so the printed radii were too small.
@@ -136,8 +136,8 @@ The first landed circuits were reviewed by reading every netlist and by simulati
    * - L13
      - 34 CPU minutes per simulated microsecond.
      - medium
-     - Whole-modulator decks use method=gear reltol=2e-3 trtol=20 with KLU and a largest step of Ts/16.
-     - recorded CPU time in the design note on simulation speed.
+     - Whole-modulator decks use gear, trtol=20, KLU and a largest step of Ts/16. reltol=2e-3 is not used, because no whole-modulator run completes at either tolerance: every one stops with timestep too small on a NaN Newton iterate (design note on the whole-modulator solver settings).
+     - The CPU time is recorded in the design note on simulation speed (about 60 CPU minutes per simulated microsecond at reltol=2e-3, 86 for a function run at reltol=2e-3 with cshunt); the rows that need a whole-modulator record are pending.
    * - L17
      - The V-to-I lag grows at low count, where the unassisted run sits.
      - high

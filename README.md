@@ -3,7 +3,7 @@
 iron-vane is a continuous-time VCO-assisted sigma-delta ADC macro on IHP SG13G2. An active-RC integrator drives a 31-cell ring-VCO quantizer, whose own phase integration adds the second order of noise shaping, so one integrator gives NTF = (1 - z^-1)^2. A 3-bit assistant quantizer, a 7-cell ring of the same cells, digitizes an attenuated copy of the input, and its code is fed back beside the main code, so the main ring sees only the residue. The macro targets 70 dB peak SNDR in 625 kHz at a 160 MHz clock (OSR 128), from 1.08 to 1.32 V and -40 to 125 C, with power-down and a defined wake-up.
 
 ```
- vinp/vinn --Rin--+--[ OTA + Cint ]-- vint --Ra--+-- node A (CA) --[ vtoi ]--[ ring31 ]--[ 31 samplers ]-- d1[30:0]
+ vinp/vinn --Rin--+--[ OTA + Cint ]-- vint --Ra--+-- node A -------[ vtoi ]--[ ring31 ]--[ 31 samplers ]-- d1[30:0]
                   |                              |                                              |
                   +<-- DAC1 (31 units) <---------|----------------------------------------------+
                   +<-- DAC3 (7 x 4 units) <------|---------------+                              |

@@ -39,3 +39,15 @@ The operating point of the whole modulator does not converge (gmin and source st
 ## With the gate-pair sampler
 
 The sampler that drives separate gate pairs has 59 transistors instead of 29, so the whole modulator gained about 1,100 transistors. With `.option method=gear reltol=2e-3 trtol=20 klu` and a largest step of Ts/16, the power testbench at typ (132 clocks, 0.825 us) took about 51 CPU minutes on a machine with six other ngspice runs, about 60 CPU minutes per simulated microsecond including about one minute of parsing and operating point. That tolerance stopped most runs with timestep too small (design note "Whole-modulator solver settings"), so the decks now use reltol=1e-3 (benches/pins.inc), which costs more.
+
+## Rates of the stopped runs
+
+No whole-modulator run has completed with the present circuits (design note "Whole-modulator solver settings"), so these rates come from runs that stopped, one ngspice thread each, on a machine running six to eight other jobs. Each includes about one minute of parsing and operating point.
+
+| Function deck options | Simulated before the stop | CPU minutes | CPU minutes per us |
+|---|---|---|---|
+| gear, reltol=2e-3, trtol=20, KLU, cshunt=1e-17 | 300.6 ns | 26.0 | 86 |
+| gear, reltol=2e-3, trtol=20, Sparse 1.3 | 275.6 ns | 46.7 | 170 |
+| gear, reltol=1e-3, trtol=20, Sparse 1.3 | 255.5 ns | 48.0 | 188 |
+
+KLU is about twice as fast as Sparse 1.3 on this netlist. At 86 CPU minutes per microsecond the 177-clock function record (1.1 us) would take about 95 CPU minutes, more than the function testbench's 90-minute limit, so its windows must be cut once a run completes.
