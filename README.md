@@ -29,24 +29,24 @@ The output word is Y = ones(d1) + 4 ones(d2), with d2 taken one clock earlier, i
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). Unless the row says otherwise, it comes from the clean-clone CI run (`signoff run`) of the commit that added the pinned operating-point start, at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
+Every figure below comes from the schematic (no layout is drawn yet). Unless the row says otherwise, it comes from the clean-clone CI run (`signoff run`) of the commit that raised the power-down testbench's time-out, at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| OTA phase margin | >= 55 deg | 74.5 | 78.2 | 72.0 | ota | met |
+| OTA phase margin | >= 55 deg | 72.2 | 76.4 | 69.4 | ota | met |
 | Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 58.0 | ota | met |
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
-| Power-down current at 125 C | <= 10 uA | 3.02 | 0.95 | 9.68 | powerdown | met |
-| Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 60.4 | 63.9 | 55.8 | loops | met |
-| Ring31 rest count | 13.5 to 17.5 | 14.31 | 13.42 | 15.61 | vco_tuning | open |
-| Wake-up settle, from plain ngspice runs of the same deck | <= 1.0 us | 0.72 | no value, ring7 still moving at 1 us | not run to completion; the CI run timed out at every corner | wakeup | open |
-| SINAD after sinc3 by 8, -3 dBFS | >= 50 dB | 47.3 | | | function | open |
-| Supply power, zero input, 100 clocks | <= 8.5 mW | no value, the run stops at 5 ns | | | power | open |
-| Swing ratio and transfer error | see the specification | no value, the assisted run stops | | | swing | open |
-| DAC pair second harmonic, estimate, from earlier `signoff sim` runs | <= -74 dBc | -70.4 | -55.1 | -64.8 | glitch | open |
+| Power-down current at 125 C | <= 10 uA | 2.75, from a `signoff sim` run of the same circuits | 0.84 | 9.08 | powerdown | met |
+| Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 61.8 | 64.3 | 57.4 | loops | met |
+| DAC pair second harmonic, estimate | <= -74 dBc | -91.9 | -88.0 | -90.1 | glitch | met |
+| Ring31 rest count | 13.5 to 17.5 | no value, the testbench's vtune presets no longer match the lock | | | vco_tuning | open |
+| Wake-up settle | <= 1.0 us | no value, the run hit its 45-minute time-out | | | wakeup | open |
+| SINAD after sinc3 by 8, -3 dBFS | >= 50 dB | no value, the run stops at 181 ns | | | function | open |
+| Supply power, zero input, 100 clocks | <= 8.5 mW | no value, the run stops at 93 ns | | | power | open |
+| Swing ratio and transfer error | see the specification | no value, a run stops at 93 ns | no value, a run stops at 47 ns | no value, a run stops at 311 ns | swing | open |
 | Model rows (SNDR, model agreement) | see the specification | | | | model | not built |
 
-The whole modulator now regulates at typ about 110 ns after its operating point (design note "Whole-modulator start" in doc/notes). The OTA's loaded GBW is 86 to 127 MHz (plan: 300 MHz), and its flicker noise is 50 to 70 uVrms in band (printed apart from the thermal row). The whole modulator simulates at about 34 CPU minutes per microsecond, which sets the length of every whole-modulator record (design note "Simulation speed of the whole modulator" in doc/notes).
+Every whole-modulator transient stops with timestep too small on a NaN Newton iterate (design note "Whole-modulator solver settings" in doc/notes), so no whole-modulator figure comes from the present circuits. The loop model fitted to the unit_flip testbench at typ predicts 58.9 dB for the function record and a largest NTF pole radius of 0.65 (design note "Sub-clock loop model"). The OTA's integrator-path lag is about 0.35 Ts against the plan's 0.07 Ts, and its flicker noise is printed apart from the thermal row. A stopped function run simulated at about 86 CPU minutes per microsecond (design note "Simulation speed of the whole modulator").
 
 ## Commands
 

@@ -25,6 +25,7 @@ These runs were made on the function and power decks at typ. "Stops at" is the t
 | power, gear, reltol=2e-3, trtol=20, KLU, cshunt=1e-17 | 70.7 ns |
 | power, same with itl4 = 4, 5 or 7 | 70.7 ns in all three |
 | power, gear, reltol=2e-3, trtol=20, KLU, itl4=5 | 305.6 ns |
+| power, Backward Euler (`method=gear maxord=1`), reltol=2e-3, trtol=20, KLU, cshunt=1e-17 | 211.7 ns |
 
 Earlier, 200 fF to 10 pF on vref, 1 pF on pd, an RC filter into the replica V-to-I, more Newton iterations and a larger gmin did not help either, and the V-to-I's Miller capacitors (design note "V-to-I lag") did not change the picture.
 
@@ -43,5 +44,5 @@ The looser tolerance that the design review suggested for speed (reltol=2e-3) is
 
 ## Next steps
 
-- Find the device that returns NaN, with a build of the deck that saves every node at every iterate near a known stop (70.7 ns in the power deck with cshunt=1e-17).
-- Backward Euler (`maxord=1`) and a largest step of Ts/64 both passed 70.7 ns on the power deck; see the last section for how far they ran.
+- Find the device that first returns NaN near a known stop (70.7 ns in the power deck with cshunt=1e-17), for example by driving each block alone from the node voltages saved at the last accepted point.
+- Finish the power-deck run with a largest step of Ts/64, which passed the 70.7 ns stop but had not finished when these settings were chosen.
