@@ -36,7 +36,7 @@ Every figure below comes from the schematic (no layout is drawn yet). Unless the
 | OTA phase margin | >= 55 deg | 72.2 | 76.4 | 69.4 | ota | met |
 | Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 58.0 | ota | met |
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
-| Power-down current at 125 C | <= 10 uA | 2.75, from a `signoff sim` run of the same circuits | 0.84 | 9.08 | powerdown | met |
+| Power-down current at 125 C | <= 10 uA | 2.75, from a `signoff sim` run before the V-to-I's Miller capacitors were added | 0.84 | 9.08 | powerdown | met |
 | Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 61.8 | 64.3 | 57.4 | loops | met |
 | DAC pair second harmonic, estimate | <= -74 dBc | -91.9 | -88.0 | -90.1 | glitch | met |
 | Ring31 rest count | 13.5 to 17.5 | no value, the testbench's vtune presets no longer match the lock | | | vco_tuning | open |
