@@ -29,14 +29,14 @@ The output word is Y = ones(d1) + 4 ones(d2), with d2 taken one clock earlier, i
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). Unless the row says otherwise, it comes from the clean-clone CI run (`signoff run`) of the commit that raised the power-down testbench's time-out, at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
+Every figure below comes from the schematic (no layout is drawn yet). Unless the row says otherwise, it comes from the clean-clone CI run (`signoff run`) of the commit that reworded the loops time-out, at the kit's typical, slow_cold and fast_hot corners. The power-down figures are at 125 C, as the specification states. signoff/pending lists every row that is not met yet, with its reason, and `make test` prints it.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | State |
 |---|---|---|---|---|---|---|
 | OTA phase margin | >= 55 deg | 72.2 | 76.4 | 69.4 | ota | met |
 | Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 58.0 | ota | met |
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
-| Power-down current at 125 C | <= 10 uA | 2.75, from a `signoff sim` run before the V-to-I's Miller capacitors were added | 0.84 | 9.08 | powerdown | met |
+| Power-down current at 125 C | <= 10 uA | no value, the operating point ran out of time (2.75 in a `signoff sim` run before the V-to-I's Miller capacitors were added) | 0.84 | 9.08 | powerdown | met at two corners, typ open |
 | Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 61.8 | 64.3 | 57.4 | loops | met |
 | DAC pair second harmonic, estimate | <= -74 dBc | -91.9 | -88.0 | -90.1 | glitch | met |
 | Ring31 rest count | 13.5 to 17.5 | no value, the testbench's vtune presets no longer match the lock | | | vco_tuning | open |
