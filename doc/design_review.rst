@@ -76,7 +76,7 @@ Second review
    * - S1
      - After power-down the DACs drive the integrator to saturation within two clocks. A V-to-I that steers fully only near 1 V lets ring31 run above fs/2, where the XOR count folds below mid-scale, so the loop latches.
      - high
-     - The vtoi takes its output as the remainder of a fixed current, so ring31 stays between about one count and 28 counts at any node-A voltage, below fs/2. A closed-loop run with a saturated integrator held 26 to 28 counts, with no fold.
+     - The vtoi takes its output as the remainder of a fixed current. The ring31 clamp is not built, and ring31 passes fs/2 at large node-A inputs (34.8 counts at +0.5 V in the vtoi_lag run).
      - ``vco_tuning`` bench prints the count at node-A voltages well beyond the linear range. The closed-loop wake-up at 0 and +-0.5 V is not built yet (pending ``wake_loop``).
    * - S2
      - A bit that stays high for two clocks makes both flip-flops toggle, and the XOR can glitch. Only codes above mid-scale do this, so the charge error is half-wave rectified and gives a second harmonic near -63 dB.

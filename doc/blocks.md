@@ -37,7 +37,7 @@ In power-down (`pd` high) every current is off, the gate lines park at their off
 | integrator | vinp vinn sump sumn outp outn vcmref ibias pd vdd vss | Rin from vinp to sump and vinn to sumn, Cint from sump to outn and sumn to outp, and the ota with inp = sump. The differential output outp - outn rises with vinp - vinn. |
 | adder | vintp vintn ap an vss | Ra from each integrator output to node A. The node-A pole comes from the DAC drains on node A, with no capacitor of its own. |
 | attenuator | vinp vinn outp outn vss | Differential rppd divider that keeps the 0.75 V common mode. |
-| vtoi | inp inn startp startn ibias pd vdd vss | Degenerated V-to-I. startp and startn are the gate voltages of the ring's PMOS and NMOS starving devices. The ring frequency rises with inp - inn and saturates below fs/2 at any input. |
+| vtoi | inp inn startp startn ibias pd vdd vss | Degenerated V-to-I. startp and startn are the gate voltages of the ring's PMOS and NMOS starving devices. The ring frequency rises with inp - inn. ring31 can pass fs/2 at large node-A inputs, because its clamp is not built yet (signoff/pending). |
 | vco_stage | in out bp bn vtune vdd vss | Current-starved inverter with a MOS varactor from out to vtune. |
 | ring31, ring7 | ph0 ... phN-1 bp bn vtune vdd vss | N vco_stage cells in a ring. |
 | sampler | ph clk bit bitp bitpb bitn bitnb pd vdd vss | Decides ph xor s in a clocked comparator, where s is the previous phase sample, so bit = q(n) xor q(n-1). bit is the logic output for the d pin. bitp, bitpb drive the PMOS switches and bitn, bitnb the NMOS switches of its DAC units, each pair making before it breaks. Every output is at the code of zero in power-down. |
@@ -60,4 +60,4 @@ A high bit therefore lowers node A, which lowers the ring frequency. That is the
 
 ## Frequency-locked loop
 
-A replica ring7 in the bias block runs at the assistant's rest current, with its own seven samplers on the buffered clock. Each replica bit drives one charge-pump unit on vtune, against a reference of 3.5 units, so the replica's mean count settles at 3.5 (40 MHz). vtune drives the varactors of every ring. The ring frequency falls monotonically as the varactor capacitance rises, so the loop keeps one sign over the whole vtune range.
+A replica ring7 in the bias block runs at the assistant's rest current, with its own seven samplers on the buffered clock. Each replica bit drives one charge-pump unit on vtune, against a reference of 3.5 units, so the replica's mean count settles at 3.5 (40 MHz) at typ and fast_hot. At slow_cold it runs to the top of the varactor range and has not settled 1 us after release. vtune drives the varactors of every ring. The ring frequency falls monotonically as the varactor capacitance rises, so the loop keeps one sign over the whole vtune range.
