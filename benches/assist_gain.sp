@@ -31,7 +31,7 @@ rinn inns inn 100
 vhold hold 0 0
 xatt inp inn attp attn 0 attenuator
 xvtoi attp attn startp startn ib_v7 pd vdd 0 vtoi fingers=5
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 startp startn vtune vdd 0 ring7
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 startp startn vtune pd vdd 0 ring7
 xs0 ph0 hold bit0 gp0 gpb0 gn0 gnb0 pd vdd 0 sampler
 xs1 ph1 hold bit1 gp1 gpb1 gn1 gnb1 pd vdd 0 sampler
 xs2 ph2 hold bit2 gp2 gpb2 gn2 gnb2 pd vdd 0 sampler

@@ -36,7 +36,7 @@ ran ans an 5k
 
 * main quantizer
 xvtoi ap an startp startn ib_v31 pd vdd 0 vtoi
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 startp startn vtune vdd 0 ring31
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 startp startn vtune pd vdd 0 ring31
 
 * sampler inputs as the ring load
 * With the clock held low a sampler switches only its input stage, so each

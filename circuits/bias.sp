@@ -84,7 +84,7 @@ xmdpe vbpe vbpe vdd vdd sg13_lv_pmos w=96u l=3u ng=16 ad=18.24p as=19.32p pd=115
 * The replica inputs sit on the vref pin, which is valid before release, so
 * the replica amplifiers never start with dead inputs.
 xvrep vref vref rbp rbn ib_rep pd vdd vss vtoi fingers=5
-xrrep rph0 rph1 rph2 rph3 rph4 rph5 rph6 rbp rbn vtune vdd vss ring7
+xrrep rph0 rph1 rph2 rph3 rph4 rph5 rph6 rbp rbn vtune pd vdd vss ring7
 xsrep0 rph0 clk rbit0 rgp0 rgpb0 rgn0 rgnb0 pd vdd vss sampler
 xsrep1 rph1 clk rbit1 rgp1 rgpb1 rgn1 rgnb1 pd vdd vss sampler
 xsrep2 rph2 clk rbit2 rgp2 rgpb2 rgn2 rgnb2 pd vdd vss sampler

@@ -148,3 +148,8 @@ The first landed circuits were reviewed by reading every netlist and by simulati
      - medium
      - td, from the sampling clock at the sampler to the DAC current, is 0.43 ns at typ (0.07 Ts) before and after the gate-pair change. The 1.1 ns of the review is not what this definition gives for either design.
      - ``glitch`` prints ``td_ns`` at every corner.
+   * - W1
+     - In power-down every ring phase drifted to one level, and ring31 at slow_cold woke with three edges.
+     - high
+     - Power-down holds even phases low and odd phases high, leaving one edge.
+     - ``ring_wake`` and ``wakeup``, three edge rows at every corner.

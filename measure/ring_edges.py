@@ -2,9 +2,14 @@
 """Counts the edges that run round each ring after the release of pd.
 
 A ring of an odd number of inverting stages always holds an odd number of
-places where two neighbouring phases sit on the same side of vdd/2. Each such
+places where two neighbouring phases sit at the same logic level. Each such
 place is an edge on its way round. One edge is the mode that the count
 assumes; three or more run every phase at a multiple of that rate.
+
+Where a falling phase and its rising neighbour are both on one side of vdd/2
+for an instant, one edge reads as three. A ring that runs more edges keeps
+them for many periods, so the count of each sample is the least count over
+the SPAN before it, which drops such instants.
 """
 import os
 import pathlib
@@ -21,6 +26,9 @@ WINDOW_STOP = 1.2e-6
 
 # a ring must keep running through the window
 MIN_RISES = 10
+
+# shortest run of a count that counts, seconds
+SPAN = 2e-9
 
 RINGS = {
     "ring31": [f"m{k}" for k in range(31)],
@@ -51,8 +59,15 @@ def edge_count(phases, vdd):
     return np.sum(high == np.roll(high, -1, axis=0), axis=0)
 
 
+def lasting(time, counts, span=SPAN):
+    """Least count over the span that ends at each sample."""
+    # the tolerance keeps a sample that lies exactly one span back
+    first = np.searchsorted(time, time - span * (1 + 1e-6), side="left")
+    return np.array([counts[start:stop + 1].min() for stop, start in enumerate(first)])
+
+
 def ring_edges(time, phases, vdd, start, stop):
-    """Largest edge count in start..stop, and the rises of the first phase there."""
+    """Largest lasting edge count in start..stop, and the rises of the first phase there."""
     time, vdd, *phases = check_waveform(time, vdd, *phases)
     if len(phases) < 3 or len(phases) % 2 == 0:
         raise MeasurementError(f"{len(phases)} phases, a ring needs an odd number of at least 3")
@@ -62,7 +77,7 @@ def ring_edges(time, phases, vdd, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasurementError("fewer than two samples in the window")
-    counts = edge_count(np.array(phases)[:, inside], vdd[inside])
+    counts = lasting(time, edge_count(np.array(phases), vdd))[inside]
     rises = rising_crossings(time[inside], phases[0][inside], float(np.mean(vdd[inside])) / 2)
     return int(counts.max()), rises
 

@@ -65,7 +65,7 @@ def quantizer(name, ring, cells, inputs):
     size = " fingers=5" if name == "quantizer_aux" else ""
     lines += ["", "* V-to-I and ring",
               f"xvtoi {drive} startp startn ibias pd vdd vss vtoi{size}",
-              f"xring {bus('ph', cells)} startp startn vtune vdd vss {ring}",
+              f"xring {bus('ph', cells)} startp startn vtune pd vdd vss {ring}",
               "", "* samplers"]
     lines += [f"xs{index} ph{index} clk d{index} {gate_nets(index)} pd vdd vss sampler"
               for index in range(cells)]

@@ -193,3 +193,24 @@ def test_main_refuses_bad_arguments(monkeypatch, tmp_path):
         ring_edges.main(["rings.txt"])
     with pytest.raises(FileNotFoundError):
         ring_edges.main(["absent.txt", "ring31"])
+
+
+def test_crossover_is_not_an_edge():
+    # replica ring7 phases at 367, 368 and 369 ns of a wakeup run at fast_hot:
+    # ph4 falls and ph5 rises, both just above vdd/2 at the middle sample
+    vdd = 1.32
+    phases = np.array([[0.0, 1.32, 0.0, 1.32, 0.90, 0.22, 1.32],
+                       [0.0, 1.32, 0.0, 1.32, 0.67, 0.69, 1.30],
+                       [-0.01, 1.32, 0.0, 1.31, 0.09, 1.02, 1.09]]).T
+    assert list(ring_edges.edge_count(phases, vdd)) == [1, 3, 1]
+    time = np.array([367e-9, 368e-9, 369e-9])
+    assert list(ring_edges.lasting(time, ring_edges.edge_count(phases, vdd))) == [1, 1, 1]
+
+
+def test_lasting_keeps_runs_longer_than_span():
+    time = np.arange(20) * 1e-9
+    counts = np.array([1] * 5 + [3] * 4 + [1] * 5 + [3] + [1] * 5)
+    # four samples of three last 3 ns, so the last of them is kept; one sample is dropped
+    assert list(ring_edges.lasting(time, counts, span=2e-9)) == [1] * 7 + [3, 3] + [1] * 11
+    # the first samples see only the span they have
+    assert list(ring_edges.lasting(time, np.array([3] * 20), span=2e-9)) == [3] * 20

@@ -27,7 +27,7 @@ A pin named `ibias` takes a current from the bias block, which sources it from a
 
 The DAC units receive gate voltages instead (`vbp`, `vbn`), because 118 units share them. The bias block makes each pair with diode-connected devices of exactly the unit's source sizes, so the unit current is a mirror ratio of Iref.
 
-In power-down (`pd` high) every current is off, the gate lines park at their off rails (vbp at vdd, vbn at vss), the ota outputs park at vss, vtune is preset to mid-range and every sampler bit is held low.
+In power-down (`pd` high) every current is off, the gate lines park at their off rails (vbp at vdd, vbn at vss), the ota outputs park at vss, vtune is preset to mid-range, every ring holds its even phases low and its odd phases high, which leaves one edge to run at release, and every sampler bit is held low.
 
 ## Leaves
 
@@ -39,7 +39,7 @@ In power-down (`pd` high) every current is off, the gate lines park at their off
 | attenuator | vinp vinn outp outn vss | Differential rppd divider that keeps the 0.75 V common mode. |
 | vtoi | inp inn startp startn ibias pd vdd vss | Degenerated V-to-I. startp and startn are the gate voltages of the ring's PMOS and NMOS starving devices. The ring frequency rises with inp - inn. ring31 can pass fs/2 at large node-A inputs, because its clamp is not built yet (signoff/pending). |
 | vco_stage | in out bp bn vtune vdd vss | Current-starved inverter with a MOS varactor from out to vtune. |
-| ring31, ring7 | ph0 ... phN-1 bp bn vtune vdd vss | N vco_stage cells in a ring. |
+| ring31, ring7 | ph0 ... phN-1 bp bn vtune pd vdd vss | N vco_stage cells in a ring. In power-down a minimum switch on each phase holds even phases low and odd phases high, so the ring starts with one edge, at the stage from phN-1 to ph0. |
 | sampler | ph clk bit bitp bitpb bitn bitnb pd vdd vss | Decides ph xor s in a clocked comparator, where s is the previous phase sample, so bit = q(n) xor q(n-1). bit is the logic output for the d pin. bitp, bitpb drive the PMOS switches and bitn, bitnb the NMOS switches of its DAC units, each pair making before it breaks. Every output is at the code of zero in power-down. |
 | dac_unit | bitp bitpb bitn bitnb outp outn vbp vbn vdd vss | Push-pull NRZ unit with its switch gates from the sampler. With the bit high it sources the unit current into outp and sinks it from outn, and the reverse with the bit low, so its common-mode current is zero. |
 | bias | vref clk pd ib_ota ib_v31 ib_v7 vbp1 vbn1 vbpe vbne vcmref vtune vdd vss | Reference amplifier forcing vref across 60 kOhm, cascoded mirrors, power-down, and the frequency-locked loop. vcmref is the 0.6 V reference of the ota CMFB. |

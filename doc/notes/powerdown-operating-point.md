@@ -7,3 +7,5 @@ In both clean-clone CI runs of the compensated V-to-I, dynamic gmin stepping fai
 A run of the same testbench with `.option rshunt=1e12` was started at typ but not finished. rshunt would add about 1 pA per volt at each of some 5,000 nodes, a few nA at most against the 10 uA row.
 
 The row powerdown_current was met before and must stay met, so the next step is an operating point that converges at every corner without true gmin stepping (rshunt, or a bounded transient operating point as the loops testbench uses), confirmed by a CI run.
+
+With the ring presets of the design note "Ring start from power-down", every ring phase sits at a rail in power-down, and the operating point at typ completes by dynamic gmin stepping again. `signoff sim powerdown` gave 2.67 uA at typ in about 7 minutes, 0.81 uA at slow_cold and 8.90 uA at fast_hot.

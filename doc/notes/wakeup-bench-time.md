@@ -40,3 +40,7 @@ The ring7 settle moved from 0.92 us to 0.70 us with the reltol change, because i
 | fast_hot | not complete, ended from outside at 1,279 during the second start | |
 
 The testbench is still more than twice the 12 CPU minutes per corner that the regression run allows it, and on a loaded machine its wall time passes the default 30-minute bench time-out. A run of the whole configuration on a fully loaded machine stopped all three corners at that time-out with no figure. If you run it in the regression, the wakeup entry needs a `minutes` key of about 45 until a faster testbench is found. The next candidates are a clock without breakpoints, started with a short maximum step so that the release does not fail, and a check of reltol=2e-3 against these figures. Neither was run.
+
+## One start
+
+The testbench now runs one start, from the power-down operating point, with no .ic on any ring: the rings hold one edge in power-down and vtune sits at the bias block's preset. The start that held vtune at 0 V until release used an ideal switch and stood for no state that power-down leaves, so it was dropped. The record runs on to 1.21 us after release for the ring edge count; the settle judgement still ends at 1.15 us. At typ the one start took about 21 minutes of wall time with seven other runs on the machine.
