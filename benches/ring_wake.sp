@@ -4,8 +4,9 @@
 * ring31 and the replica ring7 start from the state that power-down leaves,
 * with no .ic on any node. Each ring must release exactly one edge; more would
 * run every phase at a multiple of the rate that the count assumes. The
-* assistant quantizer would make the run about half as long again, so the
-* wakeup testbench counts the assistant ring7 instead.
+* assistant quantizer made the run about a third longer (about 80 against
+* 60 CPU minutes at slow_cold), so the wakeup testbench counts the assistant
+* ring7 instead.
 
 * solver
 * trtol=20 with a 0.5 ns largest step stopped with timestep too small.

@@ -46,3 +46,5 @@ The looser tolerance that the design review suggested for speed (reltol=2e-3) is
 
 - Find the device that first returns NaN near a known stop (70.7 ns in the power deck with cshunt=1e-17), for example by driving each block alone from the node voltages saved at the last accepted point.
 - Finish the power-deck run with a largest step of Ts/64, which passed the 70.7 ns stop but had not finished when these settings were chosen.
+
+In the clean-clone CI run of the commit that added the ring presets, the function run at typ stopped at 812 ns and the power run at 309 ns, both with timestep too small (at pd and vref), against 181 and 93 ns before; the swing runs stopped at the slow_cold operating point and at 89 ns at fast_hot. Whether the presets moved these stops was not looked into.

@@ -26,7 +26,7 @@ Edge count (most edges that last 2 ns or more from 0.2 to 1.2 us after release) 
 | wakeup, one start (`signoff sim`) | slow_cold | 1 (45.6 MHz) | 1 (36.0 MHz) | 1 (35.7 MHz) |
 | wakeup, one start (`signoff sim`) | fast_hot | 1 (54.4 MHz) | 1 (46.5 MHz) | 1 (43.5 MHz) |
 
-The ring_wake run at fast_hot had not finished after 92 CPU minutes when this note was written. The CI run gives the committed testbench's figures at every corner.
+The committed ring_wake testbench, without the assistant quantizer, read one edge in ring31 and in the replica ring7 at every corner in the clean-clone CI run of the commit that added the presets: ring31 at 46.8, 42.6 and 46.8 MHz and the replica at 41.5, 35.6 and 43.4 MHz at typ, slow_cold and fast_hot. It took about 60 CPU minutes per corner.
 
 All figures are from the schematic. A single vdd/2 threshold read 3 for the replica at fast_hot in the wakeup run, at single samples where a falling phase and its rising neighbour were both just above vdd/2; measure.ring_edges therefore counts only what lasts 2 ns. A hysteresis of 30% and 70% of vdd was tried first and read 3 for every ring7, because the next phase passes 30% before its driver passes 70%.
 
