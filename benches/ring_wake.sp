@@ -3,10 +3,9 @@
 
 * ring31 and the replica ring7 start from the state that power-down leaves,
 * with no .ic on any node. Each ring must release exactly one edge; more would
-* run every phase at a multiple of the rate that the count assumes. The
-* assistant quantizer made the run about a third longer (about 80 against
-* 60 CPU minutes at slow_cold), so the wakeup testbench counts the assistant
-* ring7 instead.
+* run every phase at a multiple of the rate that the count assumes. At about
+* 60 CPU minutes a corner this run is kept out of CI, and the edge rows read
+* the wakeup testbench, which carries the sampler input loads on ring31.
 
 * solver
 * trtol=20 with a 0.5 ns largest step stopped with timestep too small.

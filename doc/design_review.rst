@@ -152,4 +152,4 @@ The first landed circuits were reviewed by reading every netlist and by simulati
      - In power-down every ring phase drifted to one level, and ring31 at slow_cold woke with three edges.
      - high
      - Power-down holds even phases low and odd phases high, leaving one edge.
-     - ``ring_wake`` and ``wakeup``, three edge rows at every corner.
+     - ``wakeup``, three edge rows at every corner. ``ring_wake`` (every sampler on ring31) runs outside CI.
