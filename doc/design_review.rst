@@ -153,3 +153,8 @@ The first landed circuits were reviewed by reading every netlist and by simulati
      - high
      - Power-down holds even phases low and odd phases high, leaving one edge.
      - ``wakeup``, three edge rows at every corner. ``ring_wake`` (every sampler on ring31) runs outside CI.
+   * - W2
+     - At 1.08 V and 125 C the NMOS cascodes leave saturation at every process (-149 mV).
+     - high
+     - Open after three attempts: the five vdss add up to about 1.0 V there.
+     - ``ota`` row ``telescopic_headroom_crossings``, pending.

@@ -35,6 +35,7 @@ Every figure below comes from the schematic (no layout is drawn yet). Unless the
 |---|---|---|---|---|---|---|
 | OTA phase margin | >= 55 deg | 72.2 | 76.4 | 69.4 | ota | met |
 | Telescopic saturation margin | >= 50 mV | 72.9 | 67.8 | 58.0 with an ideal 10 uA bias; fails with the bias block's 11.6 uA | ota | met at typ and slow_cold with an ideal 10 uA bias, fails at fast_hot with the bias block |
+| Telescopic saturation margin at 1.08/1.32 V and -40/125 C, ideal 10 uA | >= 50 mV | -149 | -144 | -149 | ota | fails at 1.08 V and 125 C with every process (worst crossing shown) |
 | In-band thermal noise, estimate from .noise | <= 35 uVrms | 24.3 | 22.2 | 29.1 | noise | met |
 | Power-down current at 125 C | <= 10 uA | 2.67 | 0.81 | 8.90 | powerdown | met (clean-clone CI run of the commit that added the ring presets) |
 | Worst phase margin of CMFB, reference amplifier and frequency lock | >= 45 deg | 61.8 | 64.3 | 57.4 | loops | met |
