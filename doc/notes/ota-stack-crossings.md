@@ -50,7 +50,7 @@ M6 at 46.7/0.5 um instead of 28/0.3 um, to remove its channel-length modulation 
 
 ## Attempt 3: shorter NMOS mirrors and a search over the stack
 
-Every NMOS mirror device on ibias at 0.5 um instead of 1 um, which doubles W/L and lifts the tail margin to at least 51 mV everywhere, followed by a coordinate search over the follower width, the RX and RP resistors, the input pair shape at 60 um2, M6 width and the MRN length (ideal 10 uA and the bias block's currents, op only). The best point (follower 15.4 um, RX 14.8 um, RP 21.9 um) held 41.3 mV at every crossing except 1.08 V and 125 C, where it read -147 mV. It also lowered the fast_hot corner itself at 10 uA from 58.0 to 48.5 mV (PMOS cascode), which would fail the telescopic_headroom row that the present circuit meets, so it was left out.
+Every NMOS mirror device on ibias at 0.5 um instead of 1 um, which doubles W/L and lifts the tail margin to at least 51 mV everywhere, followed by a coordinate search over the follower width, the RX and RP resistors, the input pair shape at 60 um2, M6 width and the MRN length (ideal 10 uA and the bias block's currents, op only). The best point (follower 15.4 um, RX 14.8 um, RP 21.9 um) held 41.3 mV at every crossing except 1.08 V and 125 C, where it read -147 mV. It also lowered the fast_hot corner itself at 10 uA from 58.0 to 48.5 mV (PMOS cascode), which would fail the telescopic_headroom row that the present circuit meets, so it was left out. A second search from that point, which added the length of the follower's current sinks and judged the eight other crossings and the typ corner at 10 uA and fast_hot at 11.5 uA, stopped at 49.1 mV: at fast_hot and 10 uA the input pair, the PMOS cascode and the load all sat between 49.1 and 50.6 mV, and the tail held the spare 103 mV, which the 0.75 V input common mode pins there.
 
 ## Status
 
