@@ -19,7 +19,7 @@ The row telescopic_headroom_crossings runs the ota testbench at 1.08 and 1.32 V 
 
 The other four crossings hold at least 61 mV. An operating point of the bias block alone gives 10.0 to 10.3 uA on ib_ota at typ, 8.9 to 9.1 uA at slow (125 C; at -40 C its operating point does not converge) and 11.4 to 11.6 uA at fast. Fed with 10.2, 9.0 and 11.5 uA in place of the ideal 10 uA (scratch runs of the same deck), the testbench reads 30.8 mV at fast, 1.32 V and 125 C, and 9.3 mV at fast, 1.08 V and -40 C.
 
-## Why 1.08 V and 125 C cannot hold 50 mV
+## Why the stack runs out of room at 1.08 V and 125 C
 
 The five margins add up to vdd less the sum of the five vdss. At 125 C every vdss is larger: the tail and input pair run in strong inversion, where vdss grows as mobility falls, and the cascodes and loads sit near the weak-inversion floor of PSP, about 4.6 kT/q.
 
@@ -46,11 +46,11 @@ Every millivolt that o1 gains for the NMOS cascodes at 1.08 V it takes from the 
 
 ## Attempt 2: cut the supply coefficient of o1
 
-M6 at 46.7/0.5 um instead of 28/0.3 um, to remove its channel-length modulation from o1. At fast and -40 C with 11.5 uA, the NMOS cascode margin at 1.08 V plus the PMOS cascode margin at 1.32 V rose only from 75.9 to 78.6 mV, because the coefficient comes from the follower. The 1.08 V, 125 C margin was -157 mV.
+M6 at 46.7/0.5 um instead of 28/0.3 um, to remove its channel-length modulation from o1. At fast and -40 C with 11.5 uA, the NMOS cascode margin at 1.08 V plus the PMOS cascode margin at 1.32 V rose only from 75.9 to 78.6 mV, because the coefficient comes from the follower. At the bias block's currents the 1.08 V, 125 C margin was -157 mV.
 
 ## Attempt 3: shorter NMOS mirrors and a search over the stack
 
-Every NMOS mirror device on ibias at 0.5 um instead of 1 um, which doubles W/L and lifts the tail margin to at least 51 mV everywhere, followed by a coordinate search over the follower width, the RX and RP resistors, the input pair shape at 60 um2, M6 width and the MRN length (ideal 10 uA and the bias block's currents, op only). The best point (follower 15.4 um, RX 14.8 um, RP 21.9 um) held 41.3 mV at every crossing except 1.08 V and 125 C, where it read -147 mV. It also lowered the fast_hot corner itself at 10 uA from 58.0 to 48.5 mV (PMOS cascode), which would fail the telescopic_headroom row that the present circuit meets, so it was left out. A second search from that point, which added the length of the follower's current sinks and judged the eight other crossings and the typ corner at 10 uA and fast_hot at 11.5 uA, stopped at 49.1 mV: at fast_hot and 10 uA the input pair, the PMOS cascode and the load all sat between 49.1 and 50.6 mV, and the tail held the spare 103 mV, which the 0.75 V input common mode pins there.
+Every NMOS mirror device on ibias at 0.5 um instead of 1 um, which doubles W/L and lifts the tail margin to at least 51 mV at every crossing, followed by a coordinate search over the follower width, the RX and RP resistors, the input pair shape at 60 um2, M6 width and the MRN length (ideal 10 uA and the bias block's currents, op only). The best point (follower 15.4 um, RX 14.8 um, RP 21.9 um) held 41.3 mV at every crossing except 1.08 V and 125 C, where it read -147 mV. It also lowered the fast_hot corner itself at 10 uA from 58.0 to 48.5 mV (PMOS cascode), which would fail the telescopic_headroom row that the present circuit meets, so it was left out. A second search from that point, which added the length of the follower's current sinks and judged the eight other crossings and the typ corner at 10 uA and fast_hot at 11.5 uA, stopped at 49.1 mV: at fast_hot and 10 uA the input pair, the PMOS cascode and the load all sat between 49.1 and 50.6 mV, and the tail held the spare 103 mV, which the 0.75 V input common mode pins there.
 
 ## Status
 
