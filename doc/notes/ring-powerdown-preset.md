@@ -40,4 +40,4 @@ The ring_wake testbench holds the bias block, the clock buffer and both quantize
 
 To make room for it in the regression, the wakeup testbench now runs one start, from the power-down operating point, instead of two. The start that held vtune at 0 V until release did so through an ideal switch, and power-down never leaves vtune there: the bias block presets it. Its ring .ic lines are gone too, so it also starts every ring from the power-down preset.
 
-The regression with ring_wake took 117.6 minutes of wall time, and the next one hit the 120-minute limit. signoff starts the runs in the order of the rows, so ring_wake started only after the whole-modulator runs and set the end of the run. A larger step was tried at typ with `signoff sim`: `tran 1n` stopped at 388.8 ns and `tran 0.5n` at 333.4 ns, both with timestep too small at vref. `tran 0.2n` ran through in 29 CPU minutes and read one edge in each ring (ring31 at 46.9 MHz, the replica at 41.5 MHz), as the 0.1 ns step does. It was not run at slow_cold or fast_hot, so the deck keeps 0.1 ns. ring_wake therefore runs outside CI with its 0.1 ns step, and the rows ring_start_edges and replica_start_edges read the wakeup testbench. Its ring31 carries 2.1 fF per phase in place of the samplers, and it reads one edge in every ring at every corner, as ring_wake did. The clean-clone regression of the commit that made this change took 47 minutes of wall time and read one edge in every ring at typ, slow_cold and fast_hot.
+The regression with ring_wake took 117.6 minutes of wall time, and the next one hit the 120-minute limit. signoff starts the runs in the order of the rows, so ring_wake started only after the whole-modulator runs and set the end of the run. A larger step was tried at typ with `signoff sim`: `tran 1n` stopped at 388.8 ns and `tran 0.5n` at 333.4 ns, both with timestep too small at vref. `tran 0.2n` ran through in 29 CPU minutes and read one edge in each ring (ring31 at 46.9 MHz, the replica at 41.5 MHz), as the 0.1 ns step does. It was not run at slow_cold or fast_hot, so the deck keeps 0.1 ns. ring_wake therefore runs outside CI with its 0.1 ns step, and the rows ring_start_edges and replica_start_edges read the wakeup testbench. Its ring31 carries 2.1 fF per phase in place of the samplers, and it reads one edge in every ring at every corner, as ring_wake did. The clean-clone regression of commit ca088da, which carries this change, took 47 minutes of wall time and read one edge in every ring at typ, slow_cold and fast_hot.
