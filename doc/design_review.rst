@@ -152,7 +152,7 @@ The first landed circuits were reviewed by reading every netlist and by simulati
      - In power-down every ring phase drifted to one level, and ring31 at slow_cold woke with three edges.
      - high
      - Power-down holds even phases low and odd phases high, leaving one edge.
-     - ``wakeup``, three edge rows at every corner. ``ring_wake`` (every sampler on ring31) runs outside CI.
+     - ``wakeup``, three edge rows at every corner.
    * - W2
      - At 1.08 V and 125 C the NMOS cascodes leave saturation at every process (-149 mV).
      - high
